@@ -1,0 +1,298 @@
+#!/usr/bin/env python3
+"""Melora bench measurements"""
+import math
+import os
+import sys
+
+import numpy as np
+
+FLO = 2.4e9
+FBB = 50e6
+FUSB = FLO + FBB
+WINDOW = 1 / FBB
+SERVO_GUARD_V = 2e-3
+RSOURCE_DIFF = 100.0
+RLOAD_DIFF = 100.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load(path, names):
+    """Read an ngspice wrdata file with one scale and a header row."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: unreadable line ({error})")
+    if len(header) < 2 or header[0] != "time":
+        raise MeasureError(f"{path}: no header with a time column")
+    if data.shape[0] < 10 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path}: missing columns {missing}")
+    time = columns["time"]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return columns
+
+
+def select(time, start, stop):
+    """Sample mask of [start, stop), which must lie inside the record."""
+    step = np.median(np.diff(time))
+    if start < time[0] - step / 2 or stop > time[-1] + 1.5 * step:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s outside the record")
+    mask = (time >= start - step / 2) & (time < stop - step / 2)
+    if mask.sum() < 10:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s holds too few samples")
+    return mask
+
+
+def phasors(time, signal, frequencies):
+    """Least-squares complex amplitudes (peak) of tones at known frequencies, with an offset."""
+    columns = [np.ones_like(time)]
+    for frequency in frequencies:
+        columns.append(np.cos(2 * math.pi * frequency * time))
+        columns.append(np.sin(2 * math.pi * frequency * time))
+    basis = np.stack(columns, axis=1)
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, signal, rcond=None)
+    if rank < basis.shape[1]:
+        raise MeasureError("tones cannot be told apart in this window")
+    return [complex(coefficients[1 + 2 * k], -coefficients[2 + 2 * k]) for k in range(len(frequencies))]
+
+
+def tone(time, signal, frequency, start, stop):
+    mask = select(time, start, stop)
+    return phasors(time[mask], signal[mask], [frequency])[0]
+
+
+def sideband_gain_db(usb_peak, source_peak_diff):
+    """Power into the differential load over the available source power."""
+    available = (source_peak_diff / math.sqrt(2)) ** 2 / (4 * RSOURCE_DIFF)
+    delivered = (abs(usb_peak) / math.sqrt(2)) ** 2 / RLOAD_DIFF
+    if available <= 0 or delivered <= 0:
+        raise MeasureError("no signal to take a gain from")
+    return 10 * math.log10(delivered / available)
+
+
+def window_means(time, signal, start, stop, width=WINDOW):
+    """Mean of a signal over consecutive windows from start to stop."""
+    starts = np.arange(start, stop - width + 1e-15, width)
+    return starts, np.array([np.mean(signal[select(time, begin, begin + width)]) for begin in starts])
+
+
+def guard_servo(time, error, start, stop):
+    """Mean servo input error over the window, which must be inside the guard."""
+    value = float(np.mean(error[select(time, start, stop)]))
+    if abs(value) > SERVO_GUARD_V:
+        raise MeasureError(f"servo error {value * 1e3:.2f} mV over the window, outside {SERVO_GUARD_V * 1e3:.0f} mV")
+    return value
+
+
+def settle_time(times, values, final, tolerance):
+    """First time after which every value stays within tolerance of final."""
+    outside = np.nonzero(np.abs(values - final) > tolerance)[0]
+    if len(outside) == 0:
+        return times[0]
+    if outside[-1] == len(values) - 1:
+        raise MeasureError("still outside the tolerance at the end of the record")
+    return times[outside[-1] + 1]
+
+
+def system(folder, params):
+    data = load(os.path.join(folder, "system.dat"), ["vout", "servo_err", "vlob", "v(pd)", "v(pass)", "v(done)"])
+    time = data["time"]
+    stop = time[-1]
+    release = params["ten"]
+    source_peak = 2 * params["abb"]
+
+    # gain in one-period windows from the release to the end
+    ends = np.arange(release + WINDOW, stop + 1e-15, WINDOW / 4)
+    gains = np.array([sideband_gain_db(tone(time, data["vout"], FUSB, end - WINDOW, end), source_peak) for end in ends])
+    final_gain = float(np.mean(gains[ends > stop - 2 * WINDOW + 1e-15]))
+    wake = settle_time(ends, gains, final_gain, 1.0) - release
+
+    # servo error and VLOB over the final window
+    error = guard_servo(time, data["servo_err"], stop - 2 * WINDOW, stop)
+    vlob = float(np.mean(data["vlob"][select(time, stop - 2 * WINDOW, stop)]))
+
+    # controller flags at the end
+    vdd = params["vdd"]
+    done = data["v(done)"][-1] > vdd / 2
+    passed = data["v(pass)"][-1] > vdd / 2
+    return {
+        "cg_db": final_gain,
+        "wake_ns": wake * 1e9,
+        "servo_error_mv": error * 1e3,
+        "vlob_v": vlob,
+        "check_done": int(done),
+        "check_pass": int(done and passed),
+    }
+
+
+def transfer(folder, params):
+    data = load(os.path.join(folder, "transfer.dat"), ["vout", "servo_err", "isupply"])
+    time = data["time"]
+    start, level, count = params["tstart"], params["tlevel"], int(params["levels"])
+    vdd = params["vdd"]
+
+    # servo settled before the first level
+    guard_servo(time, data["servo_err"], start - WINDOW / 2, start)
+
+    # each level: settle half a level, then fit the second half
+    rows = []
+    for index in range(count):
+        begin = start + index * level + level / 2
+        source_peak = 2 * params["abb0"] * 10 ** (params["stepdb"] * index / 20)
+        usb = tone(time, data["vout"], FUSB, begin, begin + level / 2)
+        power_dbm = 10 * math.log10((abs(usb) / math.sqrt(2)) ** 2 / RLOAD_DIFF / 1e-3)
+        rows.append((source_peak, sideband_gain_db(usb, source_peak), power_dbm))
+    gains = np.array([row[1] for row in rows])
+    powers = np.array([row[2] for row in rows])
+
+    # small-signal gain from the three lowest levels
+    small = float(np.mean(gains[:3]))
+    if np.ptp(gains[:3]) > 0.3:
+        raise MeasureError(f"lowest levels differ by {np.ptp(gains[:3]):.2f} dB, not small-signal")
+    compression = small - gains
+    above = np.nonzero(compression >= 1.0)[0]
+    if len(above) == 0:
+        raise MeasureError(f"no 1 dB compression up to {powers[-1]:.1f} dBm output")
+    upper = above[0]
+    if upper == 0:
+        raise MeasureError("compressed at the lowest level")
+    fraction = (1.0 - compression[upper - 1]) / (compression[upper] - compression[upper - 1])
+    op1db = powers[upper - 1] + fraction * (powers[upper] - powers[upper - 1])
+
+    # supply power over the small-signal levels
+    mask = select(time, start, start + 3 * level)
+    supply = float(np.mean(data["isupply"][mask])) * vdd
+    return {"cg_db": small, "op1db_dbm": op1db, "supply_mw": supply * 1e3}
+
+
+def leakage(folder, params):
+    data = load(os.path.join(folder, "leakage.dat"), ["vout", "servo_err"])
+    time = data["time"]
+    stop = time[-1]
+    guard_servo(time, data["servo_err"], stop - 2 * WINDOW, stop - WINDOW)
+    mask = select(time, stop - WINDOW, stop)
+    usb, lo = phasors(time[mask], data["vout"][mask], [FUSB, FLO])
+    if abs(lo) == 0:
+        raise MeasureError("no LO at the output")
+    return {"lo_rejection_db": 20 * math.log10(abs(usb) / abs(lo)),
+            "usb_dbm": 10 * math.log10((abs(usb) / math.sqrt(2)) ** 2 / RLOAD_DIFF / 1e-3)}
+
+
+def return_loss(folder, params):
+    data = load(os.path.join(folder, "return_loss.dat"), ["vpin", "ipin", "servo_err"])
+    time = data["time"]
+    stop = time[-1]
+    start = stop - params["tfit"]
+    guard_servo(time, data["servo_err"], start - WINDOW, start)
+    mask = select(time, start, stop)
+    tones = [1e6, 10e6, 100e6]
+    voltages = phasors(time[mask], data["vpin"][mask], tones)
+    currents = phasors(time[mask], data["ipin"][mask], tones)
+    figures = {}
+    worst = None
+    for frequency, voltage, current in zip(tones, voltages, currents):
+        if abs(current) == 0:
+            raise MeasureError(f"no current at {frequency:.0f} Hz")
+        impedance = voltage / current
+        reflection = abs((impedance - RSOURCE_DIFF) / (impedance + RSOURCE_DIFF))
+        loss = -20 * math.log10(max(reflection, 1e-6))
+        figures[f"rl_{frequency / 1e6:.0f}mhz_db"] = loss
+        figures[f"zin_{frequency / 1e6:.0f}mhz_ohm"] = abs(impedance)
+        worst = loss if worst is None else min(worst, loss)
+    figures["rl_db"] = worst
+    return figures
+
+
+def powerdown(folder, params):
+    data = load(os.path.join(folder, "powerdown.dat"), ["ivdd", "ibias_current", "gate_err"])
+    time = data["time"]
+    stop = time[-1]
+    mask = select(time, stop - params["tavg"], stop)
+    supply = float(np.mean(data["ivdd"][mask]))
+    bias = float(np.mean(data["ibias_current"][mask]))
+    return {"ipd_ua": (supply + bias) * 1e6, "ipd_supply_ua": supply * 1e6,
+            "ipd_ibias_ua": bias * 1e6, "held_gate_error_mv": float(np.mean(data["gate_err"][mask])) * 1e3}
+
+
+def smooth(time, signal, width):
+    """Moving average over width, which removes the LO and its harmonics."""
+    step = np.median(np.diff(time))
+    count = max(1, int(round(width / step)))
+    kernel = np.ones(count) / count
+    return np.convolve(signal, kernel, mode="same")
+
+
+def overshoot(time, signal, step_time, settle):
+    """Peak overshoot of a step response, as a fraction of the step."""
+    before = float(np.mean(signal[select(time, step_time - settle / 4, step_time)]))
+    after_mask = (time > step_time) & (time < step_time + settle)
+    final = float(np.mean(signal[select(time, step_time + 0.75 * settle, step_time + settle)]))
+    change = final - before
+    if abs(change) < 1e-6:
+        raise MeasureError("step too small to read")
+    peak = np.max((signal[after_mask] - before) / change)
+    return max(0.0, peak - 1.0)
+
+
+def phase_margin_deg(overshoot_fraction):
+    """Phase margin of a loop whose closed-loop response is second order."""
+    if overshoot_fraction <= 0:
+        return 76.3
+    log_os = math.log(overshoot_fraction)
+    zeta = -log_os / math.sqrt(math.pi ** 2 + log_os ** 2)
+    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
+
+
+def stability(folder, params):
+    data = load(os.path.join(folder, "stability.dat"), ["vgate", "drain_cm", "vref", "servo_err"])
+    time = data["time"]
+    period = 1 / FLO
+    guard_servo(time, data["servo_err"], params["tservo"] - WINDOW / 2, params["tservo"])
+    drain = smooth(time, data["drain_cm"], 2 * period)
+    servo_os = overshoot(time, drain, params["tservo"], params["servo_settle"])
+    gate = smooth(time, data["vgate"], period)
+    feedback_os = overshoot(time, gate, params["tfeed"], params["feed_settle"])
+    return {"servo_overshoot_pct": servo_os * 100, "servo_pm_deg": phase_margin_deg(servo_os),
+            "feedback_overshoot_pct": feedback_os * 100, "feedback_pm_deg": phase_margin_deg(feedback_os)}
+
+
+BENCHES = {"system": system, "transfer": transfer, "leakage": leakage,
+           "return_loss": return_loss, "powerdown": powerdown, "stability": stability}
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{','.join(BENCHES)}}} [name=value ...]", file=sys.stderr)
+        return 2
+    params = {}
+    for item in argv[2:]:
+        name, _, value = item.partition("=")
+        params[name] = float(value)
+    if "vdd" not in params and "SIGNOFF_VDD" in os.environ:
+        params["vdd"] = float(os.environ["SIGNOFF_VDD"])
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](folder, params)
+    except (MeasureError, KeyError) as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

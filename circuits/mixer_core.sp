@@ -1,0 +1,105 @@
+* Melora mixer core
+.subckt mixer_core VDD VSS BBP BBN OUTP OUTN GP GN VBP VKEEP PD DP DN
+
+* footer gate drive
+XINVP PDB PD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.2p ad=0.8p ps=6u pd=4u
+XINVN PDB PD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
+
+* shared footer, 12 mA at about 20 mV, off in power-down
+XF1 SRC PDB VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=18p ad=15p ps=80u pd=70u
+XF2 SRC PDB VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=18p ad=15p ps=80u pd=70u
+XF3 SRC PDB VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=18p ad=15p ps=80u pd=70u
+XF4 SRC PDB VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=18p ad=15p ps=80u pd=70u
+XF5 SRC PDB VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=18p ad=15p ps=80u pd=70u
+XF6 SRC PDB VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=18p ad=15p ps=80u pd=70u
+XF7 SRC PDB VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=18p ad=15p ps=80u pd=70u
+XF8 SRC PDB VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=18p ad=15p ps=80u pd=70u
+
+* input pair M1, 16 units of 100u/0.5u: 6 mA at gm/Id near 15 for about 90 mS, 800 um2
+XM1_1 DP BBP SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM1_2 DP BBP SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM1_3 DP BBP SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM1_4 DP BBP SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM1_5 DP BBP SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM1_6 DP BBP SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM1_7 DP BBP SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM1_8 DP BBP SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM1_9 DP BBP SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM1_10 DP BBP SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM1_11 DP BBP SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM1_12 DP BBP SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM1_13 DP BBP SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM1_14 DP BBP SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM1_15 DP BBP SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM1_16 DP BBP SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+
+* input pair M2
+XM2_1 DN BBN SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM2_2 DN BBN SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM2_3 DN BBN SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM2_4 DN BBN SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM2_5 DN BBN SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM2_6 DN BBN SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM2_7 DN BBN SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM2_8 DN BBN SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM2_9 DN BBN SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM2_10 DN BBN SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM2_11 DN BBN SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM2_12 DN BBN SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM2_13 DN BBN SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM2_14 DN BBN SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM2_15 DN BBN SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+XM2_16 DN BBN SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
+
+* bleeders M3/M4, 8 units of 30u/0.5u: 3 mA per side with 0.25 V of headroom at 1.08 V
+XM3_1 DP VBP VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6 as=9p ad=7.5p ps=42u pd=36u
+XM3_2 DP VBP VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6 as=9p ad=7.5p ps=42u pd=36u
+XM3_3 DP VBP VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6 as=9p ad=7.5p ps=42u pd=36u
+XM3_4 DP VBP VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6 as=9p ad=7.5p ps=42u pd=36u
+XM3_5 DP VBP VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6 as=9p ad=7.5p ps=42u pd=36u
+XM3_6 DP VBP VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6 as=9p ad=7.5p ps=42u pd=36u
+XM3_7 DP VBP VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6 as=9p ad=7.5p ps=42u pd=36u
+XM3_8 DP VBP VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6 as=9p ad=7.5p ps=42u pd=36u
+XM4_1 DN VBP VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6 as=9p ad=7.5p ps=42u pd=36u
+XM4_2 DN VBP VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6 as=9p ad=7.5p ps=42u pd=36u
+XM4_3 DN VBP VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6 as=9p ad=7.5p ps=42u pd=36u
+XM4_4 DN VBP VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6 as=9p ad=7.5p ps=42u pd=36u
+XM4_5 DN VBP VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6 as=9p ad=7.5p ps=42u pd=36u
+XM4_6 DN VBP VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6 as=9p ad=7.5p ps=42u pd=36u
+XM4_7 DN VBP VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6 as=9p ad=7.5p ps=42u pd=36u
+XM4_8 DN VBP VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6 as=9p ad=7.5p ps=42u pd=36u
+
+* feedback RF1/RF2, about 180 ohm for a 50 ohm input per side
+XRF1 DP BBP VSS rppd w=4u l=2.8u b=0
+XRF2 DN BBN VSS rppd w=4u l=2.8u b=0
+
+* keeper, about 100 kohm to VKEEP
+XRK1 BBP VKEEP VSS rhigh w=0.5u l=34u b=0
+XRK2 BBN VKEEP VSS rhigh w=0.5u l=34u b=0
+
+* switch quad, each switch 4 units of 12u/0.5u
+XM5_1 OUTP GP DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM5_2 OUTP GP DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM5_3 OUTP GP DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM5_4 OUTP GP DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM6_1 OUTN GN DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM6_2 OUTN GN DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM6_3 OUTN GN DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM6_4 OUTN GN DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM7_1 OUTP GN DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM7_2 OUTP GN DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM7_3 OUTP GN DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM7_4 OUTP GN DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM8_1 OUTN GP DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM8_2 OUTN GP DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM8_3 OUTN GP DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM8_4 OUTN GP DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+
+* wire loads, schematic estimate
+CWDP DP VSS 40f
+CWDN DN VSS 40f
+CWOP OUTP VSS 30f
+CWON OUTN VSS 30f
+CWGP GP VSS 20f
+CWGN GN VSS 20f
+.ends mixer_core

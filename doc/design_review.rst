@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part
+in it. Each finding below is a case worked through the plan that failed.
+A second review of the plan added cases R1 to R5. The last column names the
+bench or run of this project that covers the case, or says plainly that it
+is not built yet.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 1
+     - LO leakage at tt over 30 samples: small switches and a 150 um2 pair
+       give sigma(dI) of 20 to 24 uA once the current-factor and length
+       draws are counted, 28 to 30 dB against 30 dB.
+     - serious
+     - Pair of 16 units of 100u/0.5u per side (800 um2), bleeders of 8
+       units, switches of 4 units of 12u/0.5u each, no m=. The budget with
+       every term is in the design notes.
+     - leakage bench, 30 samples at tt (row lo_leakage). Common-centroid
+       layout is not drawn yet.
+   * - 2
+     - ff_hot, PD high, LO running: self-biased LO input inverters sit at
+       their trip point and draw 0.3 to 0.5 mA.
+     - serious
+     - The input inverters lose their supply, their inputs are clamped and
+       their feedback resistors opened in power-down (lo_buffer).
+     - powerdown bench at every corner (row powerdown_current).
+   * - 3
+     - ff_hot, PD high: held pair gates keep M1/M2 on, DP/DN sit at 0 V and
+       the switches leak 1 to 3 uA.
+     - serious
+     - Shared short-channel footer under M1/M2, open in power-down, copied
+       at 1/240 in both replicas of the bias block.
+     - powerdown bench at ff_hot.
+   * - 4
+     - ff_hot, 10 ms of sleep: a series switch in the feedback path leaks
+       from the 100 nF capacitor and recovery takes 15 to 35 us.
+     - serious
+     - RF stays connected with no switch. A 100 kohm keeper holds the gates
+       at VKEEP, the voltage of an M1 replica fed by IBIAS.
+     - system bench, which wakes from the solved sleep state; powerdown
+       prints held_gate_error_mv.
+   * - 5
+     - ss_cold: the feedback-path switch reaches hundreds of ohms and the
+       return loss falls to about 4 dB.
+     - serious
+     - Removed with the fix of finding 4.
+     - return_loss bench at ss_cold.
+   * - 6
+     - A static LO has no valid operating point, so no loop gain or
+       start-up figure can be read, and every LO deck needs about 150 ns
+       before the servo settles.
+     - serious
+     - Stability from step responses of the running circuit. Every LO deck
+       opens its window only when the mean servo error over the preceding
+       window is below 2 mV, and fails otherwise.
+     - stability bench; the guard in benches/measure.py.
+   * - 7
+     - ss_cold: 100 ns of simulation after release against a 200 ns limit,
+       from a sleep state that was not settled.
+     - serious
+     - Wake-up is taken in the whole-circuit run from the solved sleep
+       state, 480 ns after the release, with the final gain from the last
+       40 ns.
+     - system bench, wake_ns at every corner.
+   * - 8
+     - The LO buffer takes 10 to 12 mW, near 27 mW in total.
+     - serious
+     - Buffer sized from the chosen gate capacitance, supply power of the
+       whole mixer printed by the transfer bench.
+     - transfer bench, supply_mw at tt.
+   * - 9
+     - The decks add up to 1 to 2 hours on 8 cores.
+     - serious
+     - Benches merged as planned, each deck prints cpu_s.
+     - CPU time of each deck in the README.
+   * - 10
+     - ss_cold: with a short-channel pair VLOB must exceed the supply.
+     - serious
+     - Long-channel pair (drain near 0.38 V at tt), switches 0.5 um long,
+       MIM coupling into the quad gates.
+     - system bench prints vlob_v at every corner.
+   * - 11
+     - The detector threshold moves 225 mV over temperature against a 5 to
+       15 mV step, and the 100 MHz beat is sampled at one phase.
+     - serious
+     - The comparator decides on VDET - VREFD against VTH with two input
+       pairs; the detector filter is 4 pF on 100 kohm.
+     - system bench, check_pass at every corner. The case with the
+       baseband off is not built yet.
+   * - 12
+     - A check pulsed with enable samples during wake-up; test mode raised
+       TEST_EN without DET_EN.
+     - serious
+     - A check waits for ready, and det_en is high in test mode.
+     - controller tests (tests/ctrl) and the d_cosim block bench.
+   * - 13
+     - The gain budget left out the output resistance of the pair and the
+       bleeders.
+     - minor
+     - Aimed at 5 dB at tt.
+     - transfer bench, cg_db at ss_hot.
