@@ -26,9 +26,9 @@ XDR2 AR2 VREFD dpantenna w=2u l=2u
 XCR1 AR1 VSS cap_cmim w=10u l=10u
 XCR2 AR2 VSS cap_cmim w=10u l=10u
 
-* envelope filters, 4 pF keeps the 100 MHz beat near 12 percent
+* envelope filters, 50 kohm and 1 pF settle in 50 ns and pass 3 percent of the 100 MHz beat
 XRLD VDET VSS VSS rhigh w=0.5u l=16.7u b=0
 XRLR VREFD VSS VSS rhigh w=0.5u l=16.7u b=0
-XCLD VDET VSS cap_cmim w=52u l=52u
-XCLR VREFD VSS cap_cmim w=52u l=52u
+XCLD VDET VSS cap_cmim w=26u l=26u
+XCLR VREFD VSS cap_cmim w=26u l=26u
 .ends envelope_detector

@@ -21,7 +21,7 @@ XMD VLOB X1 VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.4p ad=1.6p ps=11u pd=8u
 
 * Miller compensation with nulling resistor
 XRZ X1 XZ VSS rppd w=2u l=4u b=0
-XCC XZ VLOB cap_cmim w=63u l=63u
+XCC XZ VLOB cap_cmim w=50u l=50u
 
 * power-down clamps
 XPDV VLOB PD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u

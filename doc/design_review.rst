@@ -111,3 +111,56 @@ Findings of the first review
      - minor
      - Aimed at 5 dB at tt.
      - transfer bench, cg_db at ss_hot.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Status
+     - Fix as built
+     - Covered by
+   * - R1
+     - A long sleep leaves the input capacitors at the keeper's voltage,
+       leakage included, which a bench that presets them at the input
+       common mode never shows.
+     - fixed
+     - The system bench first solves the settled sleep state (PD held
+       high) and starts the capacitors at the gate voltages found there
+       (sleep_gate_v). The gain after wake can be read against the
+       settled running gain of the transfer bench at the same corner.
+     - system bench; powerdown prints held_gate_error_mv.
+   * - R2
+     - At first power-up the input capacitors start at 0 V and need about
+       13 us to charge, long after ready.
+     - not built yet
+     - None yet. A minimum wait after the first enable, or a longer first
+       wake count, and a deck that starts from discharged capacitors are
+       listed as pending.
+     - pending item first-powerup.
+   * - R3
+     - An IBIAS step also moves the bleeders, so the servo supplies only a
+       quarter of the drain step and the second-order relation overstates
+       the phase margin.
+     - fixed
+     - The stability bench injects a current step into VREF alone; the
+       bleeder bias is untouched.
+     - stability bench, servo_pm_deg.
+   * - R4
+     - No bench measures gain or LO leakage on the extracted core.
+     - not built yet
+     - The core is not drawn yet. Its analog configuration and the
+       extracted transfer and leakage runs come with the layout.
+     - pending items layout and mixer_core-analog.
+   * - R5
+     - IBIAS keeps 50 uA flowing in power-down, which a row of supply
+       current alone does not count.
+     - still open
+     - The powerdown bench adds the IBIAS current to ipd_ua, so the row
+       reads about 50 uA and stays unmet. A sub-microamp keeper reference
+       in power-down is not built yet.
+     - powerdown bench, ipd_ua and ipd_ibias_ua.

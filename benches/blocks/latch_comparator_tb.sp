@@ -1,0 +1,131 @@
+Latch comparator block bench
+
+* timing and levels
+.param tper=10n tedge=100p
+.param vrefd_level=0.3 vth_level=10m overdrive=3m
+.param tenable=42n tstep=118n
+
+* one supply per comparator, so that each current can be read
+vsupplyhigh vdd_high 0 {vdd}
+vsupplylow vdd_low 0 {vdd}
+
+* clock from 50 ohm, rising edges at 5 ns plus whole periods
+vclock clock_source 0 pulse(0 {vdd} 5n {tedge} {tedge} {tper/2-tedge} {tper})
+rclock clock_source clk 50
+
+* detector enable from 50 ohm, raised while the clock is low
+venable enable_source 0 pwl(0 0 {tenable} 0 {tenable+tedge} {vdd})
+renable enable_source det_en 50
+
+* detector outputs from 20 kohm with 2 pF, 3 mV above VTH for xhigh and 3 mV below for xlow
+vdethigh det_source_high 0 {vrefd_level+vth_level+overdrive}
+rdethigh det_source_high vdet_high 20k
+cdethigh vdet_high 0 2p
+vrefhigh ref_source_high 0 {vrefd_level}
+rrefhigh ref_source_high vrefd_high 20k
+crefhigh vrefd_high 0 2p
+vdetlow det_source_low 0 {vrefd_level+vth_level-overdrive}
+rdetlow det_source_low vdet_low 20k
+cdetlow vdet_low 0 2p
+vreflow ref_source_low 0 {vrefd_level}
+rreflow ref_source_low vrefd_low 20k
+creflow vrefd_low 0 2p
+
+* thresholds from 1 kohm
+* Both start on the far side of their input and step to VTH at tstep, so each DEC must
+* change once and the edge at 125 ns gives the delay in both directions.
+vthhigh th_source_high 0 pwl(0 {2*vth_level} {tstep} {2*vth_level} {tstep+tedge} {vth_level})
+rthhigh th_source_high vth_high 1k
+vthlow th_source_low 0 pwl(0 0 {tstep} 0 {tstep+tedge} {vth_level})
+rthlow th_source_low vth_low 1k
+
+xhigh vdd_high 0 clk det_en vdet_high vrefd_high vth_high dec_high latch_comparator
+xlow vdd_low 0 clk det_en vdet_low vrefd_low vth_low dec_low latch_comparator
+
+* controller input on each DEC
+xloadhighp dec_high_n dec_high vdd_high vdd_high sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xloadhighn dec_high_n dec_high 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xloadlowp dec_low_n dec_low vdd_low vdd_low sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xloadlown dec_low_n dec_low 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+cwirehigh dec_high 0 10f
+cwirelow dec_low 0 10f
+
+.option method=gear reltol=1e-4
+
+.control
+save clk dec_high dec_low vdd_high vsupplyhigh#branch vsupplylow#branch
+
+echo comparator bench: 200 ns transient, two comparators
+tran 50p 200n
+
+* preset every measure so that one that fails stays visible
+let supply_voltage = 1e99
+let clock_edge = 1e99
+let rise_time = 1e99
+let fall_time = 1e99
+let high_before = 1e99
+let high_after = 1e99
+let low_before = 1e99
+let low_after = 1e99
+let current_high = 1e99
+let current_low = 1e99
+let off_high = 1e99
+let off_low = 1e99
+
+echo comparator bench: measuring
+meas tran supply_voltage avg v(vdd_high) from=50n to=110n
+let half = supply_voltage/2
+set half_supply = "$&half"
+
+* DEC edges after the threshold step, against the clock edge at 125 ns
+meas tran clock_edge when v(clk)=$half_supply rise=13
+meas tran rise_time when v(dec_high)=$half_supply rise=1 td=118n
+meas tran fall_time when v(dec_low)=$half_supply fall=1 td=118n
+
+* decisions for six periods before the step and six after it
+meas tran high_before max v(dec_high) from=70n to=118n
+meas tran high_after min v(dec_high) from=128n to=190n
+meas tran low_before min v(dec_low) from=70n to=118n
+meas tran low_after max v(dec_low) from=128n to=190n
+
+* supply current over six periods while deciding
+meas tran current_high avg vsupplyhigh#branch from=130n to=190n
+meas tran current_low avg vsupplylow#branch from=130n to=190n
+
+* supply current over two periods while disabled, once the clock has run for one
+meas tran off_high avg vsupplyhigh#branch from=14n to=34n
+meas tran off_low avg vsupplylow#branch from=14n to=34n
+
+let missing = (supply_voltage gt 1e98) + (clock_edge gt 1e98) + (rise_time gt 1e98) + (fall_time gt 1e98)
+let missing = missing + (high_before gt 1e98) + (high_after gt 1e98) + (low_before gt 1e98) + (low_after gt 1e98)
+let missing = missing + (current_high gt 1e98) + (current_low gt 1e98) + (off_high gt 1e98) + (off_low gt 1e98)
+let cmp_meas_missing = missing
+
+* decisions: the wrong level first, then the right one for the whole window
+let dec_high_ok = (missing eq 0) * (high_before lt 0.1*supply_voltage) * (high_after gt 0.9*supply_voltage)
+let dec_low_ok = (missing eq 0) * (low_before gt 0.9*supply_voltage) * (low_after lt 0.1*supply_voltage)
+
+* worst of the two directions
+let cmp_rise_delay_ps = (rise_time - clock_edge)*1e12
+let cmp_fall_delay_ps = (fall_time - clock_edge)*1e12
+let cmp_delay_ps = cmp_rise_delay_ps
+if cmp_fall_delay_ps gt cmp_delay_ps
+  let cmp_delay_ps = cmp_fall_delay_ps
+end
+
+* worst of the two comparators
+let cmp_power_uw = -current_high*supply_voltage*1e6
+if -current_low*supply_voltage*1e6 gt cmp_power_uw
+  let cmp_power_uw = -current_low*supply_voltage*1e6
+end
+let cmp_off_na = -off_high*1e9
+if -off_low*1e9 gt cmp_off_na
+  let cmp_off_na = -off_low*1e9
+end
+
+print cmp_meas_missing dec_high_ok dec_low_ok
+print cmp_delay_ps cmp_rise_delay_ps cmp_fall_delay_ps
+print cmp_power_uw cmp_off_na
+shell sh "$ROOT/benches/cpu_time.sh"
+.endc
+.end

@@ -1,0 +1,115 @@
+Design notes
+============
+
+These notes record how the first cut was sized, each design failure met
+while building it with its cause and fix, and the LO leakage budget. Every
+figure names the run that made it; runs named ``signoff sim`` were made with
+``signoff sim signoff/melora.toml BENCH --corner CORNER`` on the schematic.
+
+Operating point
+---------------
+
+The pair M1/M2 is 16 units of 100u/0.5u per side on a shared footer of
+eight 60u/0.13u devices. With the drains held at VREF by the servo, each
+side carries 6.2 mA at 87 mS (operating point of the core block bench at
+tt, LO static). The bleeders carry 3.0 mA per side, so the quad carries
+3.2 mA per side. VREF and VKEEP sit near 0.383 V at tt.
+
+The conversion gain at a matched input is set by the pair alone. With RF
+chosen for a 50 ohm input, the current into the quad is (gn - 20 mS) times
+the gate voltage whatever the quad's conductance, so gn of about 85 mS is
+needed for 5 dB. The output conductance of the pair and bleeders and the
+commutation loss of the quad take about 2 dB of that.
+
+Design failures
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - VREF at 0.22 V and the quad nearly off in the first core run.
+     - The IBIAS port of the bias block was not connected to the keeper
+       replica, so no mirror carried current.
+     - The IBIAS pin is now the drain and gate of the keeper replica, and
+       VKEEP is that node.
+   * - Conversion gain of -2.2 dB at tt in the first core run.
+     - The pair (800u, 4.8 mA) gave 58 mS, and its mirror ratio was off
+       because the replica used narrower fingers than the pair.
+     - Pair doubled to 1600u of 5u fingers, replicas drawn with the same
+       finger width, footer doubled so that its drop (20 mV) matters less.
+       3.1 dB at tt in the core block bench.
+   * - Pair current 23 percent above its replica.
+     - The mirror devices in the bias block had a wider source switch than
+       the replica's footer, so their gate-source voltage was 14 mV
+       higher.
+     - Every source switch and replica footer in the bias block is 2u,
+       1/240 of the core footer per unit of current.
+   * - Held gate error read as 295 mV in the first powerdown run.
+     - The deck's vector named ibias shadowed the node IBIAS in v(ibias).
+     - The vector is now ibias_current.
+   * - Servo error swings from +68 mV to -6.7 mV and back over 150 ns
+       after start, so the stability and transfer windows open on a
+       moving servo (transfer and stability at tt).
+     - The VLOB network (3.9 kohm into 5 pF, 8 MHz) sat below the loop's
+       unity-gain frequency of about 10 MHz.
+     - Miller capacitor raised to 6 pF and the bias resistors lowered, so
+       the VLOB pole lies well above the loop's unity-gain frequency.
+
+LO leakage budget
+-----------------
+
+The LO at the output comes from the difference dI between the DC quad
+currents of the two sides. At -15 dBm output the wanted sideband needs
+2.8 mA of differential drive, so 30 dB allows dI of 44 uA. The kit draws,
+per instance, a threshold offset of 3.9 mV um / sqrt(WL) (NMOS) or
+2.2 mV um / sqrt(WL) (PMOS), a current factor of 0.5 % um / sqrt(WL)
+(NMOS) or 0.33 % um / sqrt(WL) (PMOS), and a length offset of 2 nm and a
+width offset of 4 nm independent of area. A pair or bleeder term moves the
+quad current through gq/(gn + gq), about 0.26 with gn = 87 mS and
+gq = 30 mS, and a pair threshold term through gn gq/(gn + gq) = 22 mS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Per unit
+     - Units per side
+     - sigma of quad current per side
+   * - M1/M2 threshold
+     - 0.55 mV (50 um2)
+     - 16
+     - 3.0 uA
+   * - M1/M2 current factor
+     - 0.07 % of 0.39 mA
+     - 16
+     - 0.3 uA
+   * - M1/M2 length (2 nm of 0.5 um)
+     - 0.4 % of 0.39 mA
+     - 16
+     - 1.6 uA
+   * - M3/M4 threshold
+     - 0.57 mV (15 um2), 15 mS
+     - 8
+     - 0.8 uA
+   * - M3/M4 current factor
+     - 0.085 % of 0.37 mA
+     - 8
+     - 0.2 uA
+   * - M3/M4 length
+     - 0.4 % of 0.37 mA
+     - 8
+     - 1.1 uA
+   * - Widths
+     - 4 nm of 30u to 100u
+     - all
+     - below 0.1 uA
+
+The sum per side is 3.7 uA, so sigma(dI) is 5.2 uA from the transconductor
+and bleeders. The switch term, from threshold offsets of 1.6 mV per 6 um2
+unit (0.8 mV per four-unit switch), acts through the commutation and is
+not written as a hand figure here. The leakage bench with 30 samples at tt
+is the measure of the whole sum.
