@@ -1,9 +1,10 @@
 Melora LO leakage, one mismatch sample
-* input for -15 dBm output at the nominal gain of 3 dB
+* input for -15 dBm output at the nominal gain of 4.5 dB
 .param flo=2.4e9 alo=0.3 fbb=50e6
-.param pout_dbm=-15 cg_nominal_db=3
+.param pout_dbm=-15 cg_nominal_db=4.5
 .param abb={sqrt(4*100*1e-3*pow(10,(pout_dbm-cg_nominal_db)/10))*sqrt(2)/2}
-.option method=gear reltol=1e-4
+.param pre=0 vgp=0 vgn=0
+.option method=gear
 
 VDD VDD 0 {vdd}
 VIB VIB 0 {vdd}
@@ -23,8 +24,12 @@ RBBN BBNS BBNR 50
 CBBP BBPR BBP 100n
 CBBN BBNR BBN 100n
 
-* mixer running, detector off
+* mixer running, detector off; held in power-down for the sleep-state solve
+.if (pre == 1)
+VPD PD 0 {vdd}
+.else
 VPD PD 0 0
+.endif
 VDE DET_EN 0 0
 VTE TEST_EN 0 0
 VCLK CLK 0 0
@@ -35,7 +40,22 @@ XLC VDD OUTP OUTN lc_load
 RLOAD OUTP OUTN 100
 CATEST ATEST 0 5p
 
+* input gates start at their settled sleep voltage
+.ic v(BBP)={vgp} v(BBN)={vgn}
+
 .control
+* solve the sleep state for the input coupling capacitors
+alterparam pre=1
+reset
+op
+let sleep_gp = v(bbp)
+let sleep_gn = v(bbn)
+alterparam pre=0
+alterparam vgp=$&sleep_gp
+alterparam vgn=$&sleep_gn
+reset
+
+* run awake
 save v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vref)
 tran 10p 180n 0 10p
 linearize v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vref)

@@ -203,9 +203,10 @@ def return_loss(folder, params):
     currents = phasors(time[mask], data["ipin"][mask], tones)
     figures = {}
     worst = None
+    least = params["itone_min"]
     for frequency, voltage, current in zip(tones, voltages, currents):
-        if abs(current) == 0:
-            raise MeasureError(f"no current at {frequency:.0f} Hz")
+        if abs(current) < least:
+            raise MeasureError(f"{abs(current):.3g} A at {frequency:.0f} Hz, below the {least:.3g} A that the tones drive")
         impedance = voltage / current
         reflection = abs((impedance - RSOURCE_DIFF) / (impedance + RSOURCE_DIFF))
         loss = -20 * math.log10(max(reflection, 1e-6))

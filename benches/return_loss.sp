@@ -1,6 +1,7 @@
 Melora baseband return loss, LO running
 * three differential tones, fitted over 0.4 us
 .param flo=2.4e9 alo=0.3 atone=0.005
+.param pre=0 vgp=0 vgn=0
 .option method=gear
 
 VDD VDD 0 {vdd}
@@ -13,16 +14,24 @@ VLON LONS 0 sin(0 {-alo} {flo})
 RLOP LOPS LOP 50
 RLON LONS LON 50
 
-* tones at 1, 10 and 100 MHz from 100 ohm differential
-VBBP BBPS 0 sin(0 {atone} 1e6) sin(0 {atone} 10e6) sin(0 {atone} 100e6)
-VBBN BBNS 0 sin(0 {-atone} 1e6) sin(0 {-atone} 10e6) sin(0 {-atone} 100e6)
+* tones at 1, 10 and 100 MHz from 100 ohm differential, one source each in series
+VBBP1 BBPS BBPS2 sin(0 {atone} 1e6)
+VBBP2 BBPS2 BBPS3 sin(0 {atone} 10e6)
+VBBP3 BBPS3 0 sin(0 {atone} 100e6)
+VBBN1 BBNS BBNS2 sin(0 {-atone} 1e6)
+VBBN2 BBNS2 BBNS3 sin(0 {-atone} 10e6)
+VBBN3 BBNS3 0 sin(0 {-atone} 100e6)
 RBBP BBPS BBPR 50
 RBBN BBNS BBNR 50
 CBBP BBPR BBP 100n
 CBBN BBNR BBN 100n
 
-* mixer running, detector off
+* mixer running, detector off; held in power-down for the sleep-state solve
+.if (pre == 1)
+VPD PD 0 {vdd}
+.else
 VPD PD 0 0
+.endif
 VDE DET_EN 0 0
 VTE TEST_EN 0 0
 VCLK CLK 0 0
@@ -33,7 +42,22 @@ XLC VDD OUTP OUTN lc_load
 RLOAD OUTP OUTN 100
 CATEST ATEST 0 5p
 
+* input gates start at their settled sleep voltage
+.ic v(BBP)={vgp} v(BBN)={vgn}
+
 .control
+* solve the sleep state for the input coupling capacitors
+alterparam pre=1
+reset
+op
+let sleep_gp = v(bbp)
+let sleep_gn = v(bbn)
+alterparam pre=0
+alterparam vgp=$&sleep_gp
+alterparam vgn=$&sleep_gn
+reset
+
+* run awake
 save v(bbp) v(bbn) v(bbpr) v(bbps) v(xdut.dp) v(xdut.dn) v(xdut.vref)
 tran 20p 560n 0 10p
 linearize v(bbp) v(bbn) v(bbpr) v(bbps) v(xdut.dp) v(xdut.dn) v(xdut.vref)

@@ -1,6 +1,7 @@
 Melora loop stability from step responses, LO running
 * servo: current step into VREF; feedback: differential step at the baseband source
 .param flo=2.4e9 alo=0.3 iref_step=4u tservo=200n vstep=0.002 tfeed=330n
+.param pre=0 vgp=0 vgn=0
 .option method=gear
 
 VDD VDD 0 {vdd}
@@ -24,8 +25,12 @@ CBBN BBNR BBN 100n
 * reference step for the servo, bleeder bias untouched
 IREF 0 XDUT.VREF pwl(0 0 {tservo} 0 {tservo+100p} {iref_step})
 
-* mixer running, detector off
+* mixer running, detector off; held in power-down for the sleep-state solve
+.if (pre == 1)
+VPD PD 0 {vdd}
+.else
 VPD PD 0 0
+.endif
 VDE DET_EN 0 0
 VTE TEST_EN 0 0
 VCLK CLK 0 0
@@ -36,7 +41,22 @@ XLC VDD OUTP OUTN lc_load
 RLOAD OUTP OUTN 100
 CATEST ATEST 0 5p
 
+* input gates start at their settled sleep voltage
+.ic v(BBP)={vgp} v(BBN)={vgn}
+
 .control
+* solve the sleep state for the input coupling capacitors
+alterparam pre=1
+reset
+op
+let sleep_gp = v(bbp)
+let sleep_gn = v(bbn)
+alterparam pre=0
+alterparam vgp=$&sleep_gp
+alterparam vgn=$&sleep_gn
+reset
+
+* run awake
 save v(bbp) v(bbn) v(xdut.dp) v(xdut.dn) v(xdut.vref)
 tran 10p 360n 0 10p
 linearize v(bbp) v(bbn) v(xdut.dp) v(xdut.dn) v(xdut.vref)

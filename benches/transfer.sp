@@ -1,7 +1,8 @@
 Melora transfer: gain, supply power and compression
 * levels: 15 steps of 2 dB, each 20 ns, from about 20 dB below compression
 .param flo=2.4e9 alo=0.3 fbb=50e6
-.param abb0=0.012 stepdb=2 tlevel=20n tstart=160n tstop=460n
+.param abb0=0.012 stepdb=2 tlevel=20n tstart=200n tstop=500n
+.param pre=0 vgp=0 vgn=0
 .option method=gear
 
 VDD VDD 0 {vdd}
@@ -22,8 +23,12 @@ RBBN BBNS BBNR 50
 CBBP BBPR BBP 100n
 CBBN BBNR BBN 100n
 
-* mixer running, detector off
+* mixer running, detector off; held in power-down for the sleep-state solve
+.if (pre == 1)
+VPD PD 0 {vdd}
+.else
 VPD PD 0 0
+.endif
 VDE DET_EN 0 0
 VTE TEST_EN 0 0
 VCLK CLK 0 0
@@ -34,9 +39,24 @@ XLC VDD OUTP OUTN lc_load
 RLOAD OUTP OUTN 100
 CATEST ATEST 0 5p
 
+* input gates start at their settled sleep voltage
+.ic v(BBP)={vgp} v(BBN)={vgn}
+
 .control
+* solve the sleep state for the input coupling capacitors
+alterparam pre=1
+reset
+op
+let sleep_gp = v(bbp)
+let sleep_gn = v(bbn)
+alterparam pre=0
+alterparam vgp=$&sleep_gp
+alterparam vgn=$&sleep_gn
+reset
+
+* run awake
 save v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vref) v(xdut.vlob) i(vdd) i(vib)
-tran 10p 460n 0 10p
+tran 10p 500n 0 10p
 linearize v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vref) v(xdut.vlob) i(vdd) i(vib)
 let vout = v(outp) - v(outn)
 let servo_err = (v(xdut.dp) + v(xdut.dn)) / 2 - v(xdut.vref)

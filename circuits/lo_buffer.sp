@@ -55,10 +55,10 @@ xsecholdp secondp PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps
 xsecholdn secondn PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * third stage
-xthirdpp thirdp secondp VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u $ fanout 2.5 into the driver
-xthirdpn thirdp secondp VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
-xthirdnp thirdn secondn VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u
-xthirdnn thirdn secondn VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
+xthirdpp thirdp secondp VDD VDD sg13_lv_pmos w=30u l=0.13u ng=6 as=6.45p ad=6.45p ps=37.58u pd=37.58u $ fanout 2.5 into the driver
+xthirdpn thirdp secondp VSS VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=3.06p ad=3.06p ps=18.8u pd=18.8u
+xthirdnp thirdn secondn VDD VDD sg13_lv_pmos w=30u l=0.13u ng=6 as=6.45p ad=6.45p ps=37.58u pd=37.58u
+xthirdnn thirdn secondn VSS VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=3.06p ad=3.06p ps=18.8u pd=18.8u
 
 * cross-coupled inverters
 * Both third outputs rest high in power-down, so the shared footer keeps the pair from fighting them.
@@ -69,19 +69,19 @@ xcrossnn thirdp thirdn crossfoot VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p a
 xcrossfoot crossfoot pdb VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ carries both pull-downs
 
 * gate drivers
-* Drive ratio: 16u NMOS and 48u PMOS for the 96u of quad switch gate on each
+* Drive ratio: 24u NMOS and 72u PMOS for the 144u of quad switch gate on each
 * phase. Scale the drivers, the third stage and the coupling capacitors with
 * the switch width.
 * The drivers rest low in power-down, so the coupling capacitors hold no charge
 * and the wake step pushes GP and GN toward VLOB rather than away from it.
-xdrvpp drivep thirdp VDD VDD sg13_lv_pmos w=48u l=0.15u ng=8 as=10.02p ad=10.02p ps=57.34u pd=57.34u $ 0.15 um halves the off-current at ff_hot
-xdrvpn drivep thirdp VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=3.64p ad=3.64p ps=21.82u pd=21.82u $ 90 ps edges at ss_hot
-xdrvnp driven thirdn VDD VDD sg13_lv_pmos w=48u l=0.15u ng=8 as=10.02p ad=10.02p ps=57.34u pd=57.34u
-xdrvnn driven thirdn VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=3.64p ad=3.64p ps=21.82u pd=21.82u
+xdrvpp drivep thirdp VDD VDD sg13_lv_pmos w=72u l=0.15u ng=12 as=14.8p ad=14.8p ps=84u pd=84u $ 0.15 um halves the off-current at ff_hot
+xdrvpn drivep thirdp VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6 as=5.4p ad=5.4p ps=32u pd=32u $ 90 ps edges at ss_hot
+xdrvnp driven thirdn VDD VDD sg13_lv_pmos w=72u l=0.15u ng=12 as=14.8p ad=14.8p ps=84u pd=84u
+xdrvnn driven thirdn VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6 as=5.4p ad=5.4p ps=32u pd=32u
 
 * gate coupling
 * Bottom plates face the drivers, which keeps their parasitic off the quad gates.
-xccp GP drivep cap_cmim w=58u l=58u $ 5.1 pF, 17 times the quad gate for a ratio above 0.9
+xccp GP drivep cap_cmim w=58u l=58u $ 5.1 pF, 11 times the quad gate for a ratio above 0.9
 xccn GN driven cap_cmim w=58u l=58u
 
 * gate bias

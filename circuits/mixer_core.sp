@@ -77,23 +77,31 @@ XRF2 DN BBN VSS rppd w=4u l=2.8u b=0
 XRK1 BBP VKEEP VSS rhigh w=0.5u l=34u b=0
 XRK2 BBN VKEEP VSS rhigh w=0.5u l=34u b=0
 
-* switch quad, each switch 4 units of 12u/0.5u
+* switch quad, each switch 6 units of 12u/0.5u, so VLOB stays 0.15 V below VDD at 1.08 V
 XM5_1 OUTP GP DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM5_2 OUTP GP DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM5_3 OUTP GP DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM5_4 OUTP GP DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM5_5 OUTP GP DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM5_6 OUTP GP DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM6_1 OUTN GN DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM6_2 OUTN GN DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM6_3 OUTN GN DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM6_4 OUTN GN DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM6_5 OUTN GN DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM6_6 OUTN GN DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM7_1 OUTP GN DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM7_2 OUTP GN DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM7_3 OUTP GN DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM7_4 OUTP GN DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM7_5 OUTP GN DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM7_6 OUTP GN DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM8_1 OUTN GP DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM8_2 OUTN GP DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM8_3 OUTN GP DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM8_4 OUTN GP DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM8_5 OUTN GP DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM8_6 OUTN GP DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 
 * wire loads, schematic estimate
 CWDP DP VSS 40f

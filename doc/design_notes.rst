@@ -59,6 +59,31 @@ Design failures
      - Miller capacitor raised to 6 pF and the bias resistors lowered, so
        the VLOB pole lies well above the loop's unity-gain frequency.
 
+   * - Transfer and stability windows fail the 2 mV guard at ss_hot
+       (servo error still -6 to -11 mV at 150 ns).
+     - The servo input pair (10u/0.5u) needed 0.64 V of source-gate
+       voltage at 85 C, so its tail sat in triode at 1.08 V and the loop
+       slowed.
+     - Input pair widened to 100u/0.5u in its own well tied to the common
+       source (0.47 V), loads made 8u/2u for a small offset.
+   * - Every deck but the system bench started its input capacitors at
+       the gate voltage of the static-LO operating point, 0.12 V above the
+       running point at ss_hot, and kept it for about 20 us.
+     - The static-LO operating point has the servo railed, so the drains
+       and, through RF, the gates sit high.
+     - Every LO deck now first solves the sleep state with PD held high
+       and starts the capacitors there, as the system bench does.
+   * - Servo error of -2 mV left at ss_hot and a slow tail.
+     - VLOB reached 0.94 V at 1.08 V, so the servo's output PMOS had
+       0.12 V across it and sat in triode.
+     - Switches widened from 4 to 6 units, with the LO drivers and their
+       predriver scaled by 1.5.
+   * - Return loss read 0 dB at 1 and 10 MHz (return_loss at tt).
+     - ngspice takes one sin() per source, so only the 100 MHz tone was
+       driven, and the fit read noise at the other two.
+     - One source per tone in series. The measurement now fails when a
+       tone's current is below what the tones drive.
+
 LO leakage budget
 -----------------
 

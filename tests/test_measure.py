@@ -159,16 +159,24 @@ def return_loss_record(folder, impedances):
 @pytest.mark.parametrize("order", [(80, 100, 150), (150, 100, 80)])
 def test_return_loss_worst_in_both_orders(tmp_path, order):
     return_loss_record(tmp_path, [complex(z, 0) for z in order])
-    figures = measure.return_loss(str(tmp_path), {"tfit": 400e-9})
+    figures = measure.return_loss(str(tmp_path), {"tfit": 400e-9, "itone_min": 1e-5})
     # 80 ohm: |gamma| 0.111, 19.1 dB; 150 ohm: 0.2, 14.0 dB
     assert figures["rl_db"] == pytest.approx(13.98, abs=0.05)
 
 
 def test_return_loss_reactive_load(tmp_path):
     return_loss_record(tmp_path, [complex(100, 50)] * 3)
-    figures = measure.return_loss(str(tmp_path), {"tfit": 400e-9})
+    figures = measure.return_loss(str(tmp_path), {"tfit": 400e-9, "itone_min": 1e-5})
     gamma = abs(complex(100, 50) - 100) / abs(complex(100, 50) + 100)
     assert figures["rl_db"] == pytest.approx(-20 * math.log10(gamma), abs=0.05)
+
+
+def test_return_loss_missing_tone_fails(tmp_path):
+    time = record(560e-9, 100e-12)
+    current = 1e-4 * np.cos(2 * math.pi * 100e6 * time)
+    write(tmp_path, "return_loss.dat", {"time": time, "vpin": 50 * current, "ipin": current, "servo_err": np.zeros_like(time)})
+    with pytest.raises(measure.MeasureError):
+        measure.return_loss(str(tmp_path), {"tfit": 400e-9, "itone_min": 1e-5})
 
 
 def test_powerdown_adds_bias_current(tmp_path):

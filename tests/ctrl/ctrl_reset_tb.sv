@@ -63,6 +63,7 @@ module ctrl_reset_tb;
       #1 sample($sformatf("clock %0d after release", i));
     end
 
+    $display("reset_unknowns = %0d", failed);
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0)
       $stop(0);

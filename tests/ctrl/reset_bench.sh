@@ -1,0 +1,13 @@
+#!/bin/sh
+# Controller reset test for sign-off
+set -eu
+
+# compile into the run folder
+out=${SIGNOFF_DIR:-build/ctrl}
+mkdir -p "$out"
+echo "compiling the reset test"
+iverilog -g2012 -o "$out/ctrl_reset_tb.vvp" rtl/melora_ctrl.sv tests/ctrl/ctrl_reset_tb.sv
+
+# run it; the bench prints reset_unknowns
+echo "running the reset test"
+vvp -N "$out/ctrl_reset_tb.vvp"
