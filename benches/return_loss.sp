@@ -59,7 +59,7 @@ reset
 
 * run awake
 save v(bbp) v(bbn) v(bbpr) v(bbps) v(xdut.dp) v(xdut.dn) v(xdut.vref)
-tran 20p 560n 0 10p
+tran 20p 700n 0 10p
 linearize v(bbp) v(bbn) v(bbpr) v(bbps) v(xdut.dp) v(xdut.dn) v(xdut.vref)
 let vpin = v(bbp) - v(bbn)
 let ipin = (v(bbps) - v(bbpr)) / 50

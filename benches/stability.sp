@@ -1,6 +1,6 @@
 Melora loop stability from step responses, LO running
 * servo: current step into VREF; feedback: differential step at the baseband source
-.param flo=2.4e9 alo=0.3 iref_step=4u tservo=200n vstep=0.002 tfeed=330n
+.param flo=2.4e9 alo=0.3 iref_step=4u tservo=300n vstep=0.002 tfeed=440n
 .param pre=0 vgp=0 vgn=0
 .option method=gear
 
@@ -58,7 +58,7 @@ reset
 
 * run awake
 save v(bbp) v(bbn) v(xdut.dp) v(xdut.dn) v(xdut.vref)
-tran 10p 360n 0 10p
+tran 10p 470n 0 10p
 linearize v(bbp) v(bbn) v(xdut.dp) v(xdut.dn) v(xdut.vref)
 let vgate = v(bbp) - v(bbn)
 let drain_cm = (v(xdut.dp) + v(xdut.dn)) / 2

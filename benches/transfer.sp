@@ -1,7 +1,7 @@
 Melora transfer: gain, supply power and compression
 * levels: 15 steps of 2 dB, each 20 ns, from about 20 dB below compression
 .param flo=2.4e9 alo=0.3 fbb=50e6
-.param abb0=0.012 stepdb=2 tlevel=20n tstart=200n tstop=500n
+.param abb0=0.012 stepdb=2 tlevel=20n tstart=300n tstop=600n
 .param pre=0 vgp=0 vgn=0
 .option method=gear
 
@@ -56,7 +56,7 @@ reset
 
 * run awake
 save v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vref) v(xdut.vlob) i(vdd) i(vib)
-tran 10p 500n 0 10p
+tran 10p 600n 0 10p
 linearize v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vref) v(xdut.vlob) i(vdd) i(vib)
 let vout = v(outp) - v(outn)
 let servo_err = (v(xdut.dp) + v(xdut.dn)) / 2 - v(xdut.vref)

@@ -3,14 +3,16 @@ Latch comparator block bench
 * timing and levels
 .param tper=10n tedge=100p
 .param vrefd_level=0.3 vth_level=10m overdrive=3m
-.param tenable=42n tstep=118n
+.param tenable=42n tstep=98n
 
 * one supply per comparator, so that each current can be read
 vsupplyhigh vdd_high 0 {vdd}
 vsupplylow vdd_low 0 {vdd}
 
-* clock from 50 ohm, rising edges at 5 ns plus whole periods
-vclock clock_source 0 pulse(0 {vdd} 5n {tedge} {tedge} {tper/2-tedge} {tper})
+* clock from 50 ohm, rising edges at 45 ns plus whole periods
+* The clock is held low for the leakage window, because its edges move about 1 uA through
+* the supply in each half period and leave a numerical residue of several nA in the average.
+vclock clock_source 0 pulse(0 {vdd} 45n {tedge} {tedge} {tper/2-tedge} {tper})
 rclock clock_source clk 50
 
 * detector enable from 50 ohm, raised while the clock is low
@@ -33,7 +35,7 @@ creflow vrefd_low 0 2p
 
 * thresholds from 1 kohm
 * Both start on the far side of their input and step to VTH at tstep, so each DEC must
-* change once and the edge at 125 ns gives the delay in both directions.
+* change once, which gives the delay in both directions.
 vthhigh th_source_high 0 pwl(0 {2*vth_level} {tstep} {2*vth_level} {tstep+tedge} {vth_level})
 rthhigh th_source_high vth_high 1k
 vthlow th_source_low 0 pwl(0 0 {tstep} 0 {tstep+tedge} {vth_level})
@@ -60,7 +62,8 @@ tran 50p 200n
 
 * preset every measure so that one that fails stays visible
 let supply_voltage = 1e99
-let clock_edge = 1e99
+let rise_clock = 1e99
+let fall_clock = 1e99
 let rise_time = 1e99
 let fall_time = 1e99
 let high_before = 1e99
@@ -77,26 +80,31 @@ meas tran supply_voltage avg v(vdd_high) from=50n to=110n
 let half = supply_voltage/2
 set half_supply = "$&half"
 
-* DEC edges after the threshold step, against the clock edge at 125 ns
-meas tran clock_edge when v(clk)=$half_supply rise=13
-meas tran rise_time when v(dec_high)=$half_supply rise=1 td=118n
-meas tran fall_time when v(dec_low)=$half_supply fall=1 td=118n
+* DEC edges after the threshold step, each against the clock edge just before it
+meas tran rise_time when v(dec_high)=$half_supply rise=1 td=98n
+meas tran fall_time when v(dec_low)=$half_supply fall=1 td=98n
+let rise_edge = floor((rise_time - 45n)/10n) + 1
+let fall_edge = floor((fall_time - 45n)/10n) + 1
+set rise_edge_count = "$&rise_edge"
+set fall_edge_count = "$&fall_edge"
+meas tran rise_clock when v(clk)=$half_supply rise=$rise_edge_count
+meas tran fall_clock when v(clk)=$half_supply rise=$fall_edge_count
 
-* decisions for six periods before the step and six after it
-meas tran high_before max v(dec_high) from=70n to=118n
-meas tran high_after min v(dec_high) from=128n to=190n
-meas tran low_before min v(dec_low) from=70n to=118n
-meas tran low_after max v(dec_low) from=128n to=190n
+* decisions for three periods before the step and six after it
+meas tran high_before max v(dec_high) from=70n to=98n
+meas tran high_after min v(dec_high) from=130n to=190n
+meas tran low_before min v(dec_low) from=70n to=98n
+meas tran low_after max v(dec_low) from=130n to=190n
 
 * supply current over six periods while deciding
 meas tran current_high avg vsupplyhigh#branch from=130n to=190n
 meas tran current_low avg vsupplylow#branch from=130n to=190n
 
-* supply current over two periods while disabled, once the clock has run for one
-meas tran off_high avg vsupplyhigh#branch from=14n to=34n
-meas tran off_low avg vsupplylow#branch from=14n to=34n
+* supply current while disabled, from the settled start
+meas tran off_high avg vsupplyhigh#branch from=5n to=35n
+meas tran off_low avg vsupplylow#branch from=5n to=35n
 
-let missing = (supply_voltage gt 1e98) + (clock_edge gt 1e98) + (rise_time gt 1e98) + (fall_time gt 1e98)
+let missing = (supply_voltage gt 1e98) + (rise_clock gt 1e98) + (fall_clock gt 1e98) + (rise_time gt 1e98) + (fall_time gt 1e98)
 let missing = missing + (high_before gt 1e98) + (high_after gt 1e98) + (low_before gt 1e98) + (low_after gt 1e98)
 let missing = missing + (current_high gt 1e98) + (current_low gt 1e98) + (off_high gt 1e98) + (off_low gt 1e98)
 let cmp_meas_missing = missing
@@ -106,8 +114,8 @@ let dec_high_ok = (missing eq 0) * (high_before lt 0.1*supply_voltage) * (high_a
 let dec_low_ok = (missing eq 0) * (low_before gt 0.9*supply_voltage) * (low_after lt 0.1*supply_voltage)
 
 * worst of the two directions
-let cmp_rise_delay_ps = (rise_time - clock_edge)*1e12
-let cmp_fall_delay_ps = (fall_time - clock_edge)*1e12
+let cmp_rise_delay_ps = (rise_time - rise_clock)*1e12
+let cmp_fall_delay_ps = (fall_time - fall_clock)*1e12
 let cmp_delay_ps = cmp_rise_delay_ps
 if cmp_fall_delay_ps gt cmp_delay_ps
   let cmp_delay_ps = cmp_fall_delay_ps
