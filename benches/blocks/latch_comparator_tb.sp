@@ -1,13 +1,16 @@
 Latch comparator block bench
 
 * timing and levels
+* The measurements repeat these times as numbers, because meas in a control block takes no
+* parameters: enable at 42 ns, first clock edge at 45 ns, threshold step at 98 ns.
 .param tper=10n tedge=100p
 .param vrefd_level=0.3 vth_level=10m overdrive=3m
 .param tenable=42n tstep=98n
 
-* one supply per comparator, so that each current can be read
+* one supply per comparator, so that each current can be read, and one for the loads
 vsupplyhigh vdd_high 0 {vdd}
 vsupplylow vdd_low 0 {vdd}
+vsupplyload vdd_load 0 {vdd}
 
 * clock from 50 ohm, rising edges at 45 ns plus whole periods
 * The clock is held low for the leakage window, because its edges move about 1 uA through
@@ -41,13 +44,14 @@ rthhigh th_source_high vth_high 1k
 vthlow th_source_low 0 pwl(0 0 {tstep} 0 {tstep+tedge} {vth_level})
 rthlow th_source_low vth_low 1k
 
+* comparators under test
 xhigh vdd_high 0 clk det_en vdet_high vrefd_high vth_high dec_high latch_comparator
 xlow vdd_low 0 clk det_en vdet_low vrefd_low vth_low dec_low latch_comparator
 
 * controller input on each DEC
-xloadhighp dec_high_n dec_high vdd_high vdd_high sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xloadhighp dec_high_n dec_high vdd_load vdd_load sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xloadhighn dec_high_n dec_high 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xloadlowp dec_low_n dec_low vdd_low vdd_low sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xloadlowp dec_low_n dec_low vdd_load vdd_load sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xloadlown dec_low_n dec_low 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 cwirehigh dec_high 0 10f
 cwirelow dec_low 0 10f
@@ -74,6 +78,8 @@ let current_high = 1e99
 let current_low = 1e99
 let off_high = 1e99
 let off_low = 1e99
+let off_early_high = 1e99
+let off_early_low = 1e99
 
 echo comparator bench: measuring
 meas tran supply_voltage avg v(vdd_high) from=50n to=110n
@@ -100,16 +106,20 @@ meas tran low_after max v(dec_low) from=130n to=190n
 meas tran current_high avg vsupplyhigh#branch from=130n to=190n
 meas tran current_low avg vsupplylow#branch from=130n to=190n
 
-* supply current while disabled, from the settled start
-meas tran off_high avg vsupplyhigh#branch from=5n to=35n
-meas tran off_low avg vsupplylow#branch from=5n to=35n
+* supply current while disabled, over the second half of the window and, to show that
+* it has settled, over the first half
+meas tran off_early_high avg vsupplyhigh#branch from=5n to=20n
+meas tran off_early_low avg vsupplylow#branch from=5n to=20n
+meas tran off_high avg vsupplyhigh#branch from=20n to=35n
+meas tran off_low avg vsupplylow#branch from=20n to=35n
 
 let missing = (supply_voltage gt 1e98) + (rise_clock gt 1e98) + (fall_clock gt 1e98) + (rise_time gt 1e98) + (fall_time gt 1e98)
 let missing = missing + (high_before gt 1e98) + (high_after gt 1e98) + (low_before gt 1e98) + (low_after gt 1e98)
 let missing = missing + (current_high gt 1e98) + (current_low gt 1e98) + (off_high gt 1e98) + (off_low gt 1e98)
+let missing = missing + (off_early_high gt 1e98) + (off_early_low gt 1e98)
 let cmp_meas_missing = missing
 
-* decisions: the wrong level first, then the right one for the whole window
+* decisions: the opposite level before the step, then the right one for the whole window
 let dec_high_ok = (missing eq 0) * (high_before lt 0.1*supply_voltage) * (high_after gt 0.9*supply_voltage)
 let dec_low_ok = (missing eq 0) * (low_before gt 0.9*supply_voltage) * (low_after lt 0.1*supply_voltage)
 
@@ -131,9 +141,14 @@ if -off_low*1e9 gt cmp_off_na
   let cmp_off_na = -off_low*1e9
 end
 
+* settled when both halves agree within 5 percent
+let drift_high = abs(off_high - off_early_high)/abs(off_high)
+let drift_low = abs(off_low - off_early_low)/abs(off_low)
+let cmp_off_settled = (missing eq 0) * (drift_high lt 0.05) * (drift_low lt 0.05)
+
 print cmp_meas_missing dec_high_ok dec_low_ok
 print cmp_delay_ps cmp_rise_delay_ps cmp_fall_delay_ps
-print cmp_power_uw cmp_off_na
+print cmp_power_uw cmp_off_na cmp_off_settled
 shell sh "$ROOT/benches/cpu_time.sh"
 .endc
 .end
