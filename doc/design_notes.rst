@@ -21,6 +21,16 @@ the gate voltage whatever the quad's conductance, so gn of about 85 mS is
 needed for 5 dB. The output conductance of the pair and bleeders and the
 commutation loss of the quad take about 2 dB of that.
 
+Leakage in power-down
+---------------------
+
+Long-channel devices leak more than short ones only for NMOS in this kit.
+At ff_hot with zero gate drive, NMOS leaks 1.9 nA/um at 0.13 um and
+13 nA/um at 0.5 um, while PMOS leaks 4.3 nA/um at 0.13 um and 0.33 nA/um
+at 0.5 um (scratch operating points of single devices). Every path from
+VDD to VSS in power-down therefore passes an off 0.13 um NMOS or a PMOS
+with its gate at VDD.
+
 Design failures
 ---------------
 
@@ -83,6 +93,17 @@ Design failures
        driven, and the fit read noise at the other two.
      - One source per tone in series. The measurement now fails when a
        tone's current is below what the tones drive.
+
+   * - The threshold counted only 0.3 to 0.9 of its value in the first
+       StrongARM with both input pairs in its stack (comparator block
+       bench at every corner).
+     - The latch nodes rise to about 0.85 V to regenerate, above the
+       source of the VTH/VSS pair, which then leaves saturation.
+     - Both pairs moved into a static PMOS preamplifier that drives a
+       single-pair StrongARM. The switching point is now within 0.6 mV of
+       VTH = 10 mV from VREFD of 0.15 to 0.5 V, at 80 to 190 uW while
+       DET_EN is high. This departs from the plan and has not been
+       reviewed yet.
 
 LO leakage budget
 -----------------

@@ -96,7 +96,8 @@ Findings of the first review
        15 mV step, and the 100 MHz beat is sampled at one phase.
      - serious
      - The comparator decides on VDET - VREFD against VTH with two input
-       pairs; the detector filter is 4 pF on 100 kohm.
+       pairs, placed in a static preamplifier ahead of the latch; the
+       detector filter is 1 pF on 50 kohm.
      - system bench, check_pass at every corner. The case with the
        baseband off is not built yet.
    * - 12
