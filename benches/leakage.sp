@@ -57,7 +57,7 @@ reset
 
 * run awake
 save v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vref)
-tran 10p 200n 0 10p
+tran 10p 220n 0 10p
 linearize v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vref)
 let vout = v(outp) - v(outn)
 let servo_err = (v(xdut.dp) + v(xdut.dn)) / 2 - v(xdut.vref)

@@ -105,6 +105,14 @@ Design failures
        DET_EN is high. This departs from the plan and has not been
        reviewed yet.
 
+   * - One of 30 leakage samples failed its window guard (mean servo
+       error -2.09 mV from 160 to 180 ns) in the first whole signoff run.
+     - That sample's servo was still settling; its error reached -1.4 mV
+       by 190 ns.
+     - The leakage deck runs to 220 ns and fits the last 20 ns. All 30
+       samples then pass, worst 36.7 dB (signoff sim of the leakage
+       bench at tt, 30 samples).
+
 LO leakage budget
 -----------------
 
