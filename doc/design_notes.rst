@@ -164,6 +164,8 @@ gq = 30 mS, and a pair threshold term through gn gq/(gn + gq) = 22 mS.
 
 The sum per side is 3.7 uA, so sigma(dI) is 5.2 uA from the transconductor
 and bleeders. The switch term, from threshold offsets of 1.6 mV per 6 um2
-unit (0.8 mV per four-unit switch), acts through the commutation and is
+unit (0.65 mV per six-unit switch), acts through the commutation and is
 not written as a hand figure here. The leakage bench with 30 samples at tt
-is the measure of the whole sum.
+is the measure of the whole sum: the worst sample gives 36.7 dB and the
+best 60.2 dB at -15 dBm output (CI run on a clean clone of commit
+68850f5).

@@ -25,7 +25,7 @@ Findings of the first review
        draws are counted, 28 to 30 dB against 30 dB.
      - serious
      - Pair of 16 units of 100u/0.5u per side (800 um2), bleeders of 8
-       units, switches of 4 units of 12u/0.5u each, no m=. The budget with
+       units, switches of 6 units of 12u/0.5u each, no m=. The budget with
        every term is in the design notes.
      - leakage bench, 30 samples at tt (row lo_leakage). Common-centroid
        layout is not drawn yet.
