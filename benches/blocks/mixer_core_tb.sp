@@ -49,6 +49,6 @@ let idd_ma = -idd*1000
 print idd_ma
 linearize v(outp) v(outn) v(dp) v(dn) v(vref) v(vlob) i(VDD)
 wrdata core.dat v(outp) v(outn) v(dp) v(dn) v(vref) v(vlob) i(VDD)
-rusage cputime
+shell sh "$ROOT/benches/cpu_time.sh"
 .endc
 .end

@@ -14,8 +14,7 @@ module ctrl_reset_tb;
   logic dec;
   logic pd, det_en, test_en, ready, pass, done;
 
-  int passed = 0;
-  int failed = 0;
+  `include "report.svh"
 
   melora_ctrl dut (.*);
 
@@ -35,13 +34,10 @@ module ctrl_reset_tb;
     if ($isunknown(pass))    unknown = {unknown, " pass"};
     if ($isunknown(done))    unknown = {unknown, " done"};
 
-    if (!$isunknown(outputs)) begin
-      passed++;
-      $display("pass  %s: outputs %b (pd det_en test_en ready pass done)", name, outputs);
-    end else begin
-      failed++;
-      $display("FAIL  %s: unknown%s", name, unknown);
-    end
+    if (!$isunknown(outputs))
+      report(name, 1'b1, $sformatf("outputs %b (pd det_en test_en ready pass done)", outputs));
+    else
+      report(name, 1'b0, {"unknown", unknown});
   endtask
 
   initial begin

@@ -18,8 +18,7 @@ module ctrl_tb;
   logic dec       = 1'b0;
   logic pd, det_en, test_en, ready, pass, done;
 
-  int passed = 0;
-  int failed = 0;
+  `include "report.svh"
 
   melora_ctrl dut (.*);
 
@@ -75,16 +74,6 @@ module ctrl_tb;
     $display("%0d passed, %0d failed", passed, failed);
     $stop(0);
   end
-
-  task automatic report(input string name, input bit ok, input string detail);
-    if (ok) begin
-      passed++;
-      $display("pass  %s: %s", name, detail);
-    end else begin
-      failed++;
-      $display("FAIL  %s: %s", name, detail);
-    end
-  endtask
 
   task automatic clocks(input int count);
     repeat (count) @(negedge clk);

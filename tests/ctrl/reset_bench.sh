@@ -6,7 +6,7 @@ set -eu
 out=${SIGNOFF_DIR:-build/ctrl}
 mkdir -p "$out"
 echo "compiling the reset test"
-iverilog -g2012 -o "$out/ctrl_reset_tb.vvp" rtl/melora_ctrl.sv tests/ctrl/ctrl_reset_tb.sv
+iverilog -g2012 -I tests/ctrl -o "$out/ctrl_reset_tb.vvp" rtl/melora_ctrl.sv tests/ctrl/ctrl_reset_tb.sv
 
 # run it; the bench prints reset_unknowns
 echo "running the reset test"

@@ -12,7 +12,7 @@ for bench in ctrl_tb ctrl_reset_tb; do
     echo "== $bench"
 
     # compile
-    if ! iverilog -g2012 -Wall -o "$out/$bench.vvp" "$rtl" "$root/tests/ctrl/$bench.sv"; then
+    if ! iverilog -g2012 -Wall -I "$root/tests/ctrl" -o "$out/$bench.vvp" "$rtl" "$root/tests/ctrl/$bench.sv"; then
         echo "$bench: compile failed"
         status=1
         continue

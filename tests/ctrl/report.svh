@@ -1,0 +1,14 @@
+// Test result counting, included inside a testbench module
+
+int passed = 0;
+int failed = 0;
+
+task automatic report(input string name, input bit ok, input string detail);
+  if (ok) begin
+    passed++;
+    $display("pass  %s: %s", name, detail);
+  end else begin
+    failed++;
+    $display("FAIL  %s: %s", name, detail);
+  end
+endtask
