@@ -1,34 +1,56 @@
 * Melora bias
-.subckt bias VDD VSS IBIAS PD VBP VREF
+.subckt bias VDD VSS IBIAS PD VG VBP VBNL VFG
 
-* power-down inverter
+* power-down inverse
 XINVP PDB PD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
 XINVN PDB PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.35p ad=0.35p ps=2.7u pd=2.7u
 
-* keeper reference VKEEP: IBIAS into an M1 replica at 1/120 of its 6 mA, always on, footer at 1/240 of the core footer
+* IBIAS diode
+* The source switch opens the pin's only path in power-down, so the bench's mirror stops.
 XMK IBIAS IBIAS KSRC VSS sg13_lv_nmos w=13.33u l=0.5u ng=3 as=4p ad=2.7p ps=18u pd=12u
-XFK KSRC VDD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XSK KSRC PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
 
-* mirrors from VKEEP, 50 uA each, cut in power-down
-XMN1 N1 IBIAS NS1 VSS sg13_lv_nmos w=13.33u l=0.5u ng=3 as=4p ad=2.7p ps=18u pd=12u
+* bleeder gate VBP, 50 uA into 1/60 of the 240u bleeder per side
+XMN1 VBP IBIAS NS1 VSS sg13_lv_nmos w=13.33u l=0.5u ng=3 as=4p ad=2.7p ps=18u pd=12u
 XSN1 NS1 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XMN2 N2 IBIAS NS2 VSS sg13_lv_nmos w=13.33u l=0.5u ng=3 as=4p ad=2.7p ps=18u pd=12u
-XSN2 NS2 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
-
-* bleeder gate VBP: 50 uA diode, 1/60 of the 240u bleeder
 XMPB VBP VBP VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
-XCUT1 N1 PDB VBP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
 XPUB VBP PDB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
-
-* VREF replica: 50 uA into 1/120 of M1 and its footer
-XMPD N3 N3 VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
-XCUT2 N2 PDB N3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XMPR VREF N3 VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
-XMR VREF VREF RSRC VSS sg13_lv_nmos w=13.33u l=0.5u ng=3 as=4p ad=2.7p ps=18u pd=12u
-XFR RSRC PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XPUR N3 PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.35p ad=0.35p ps=2.7u pd=2.7u
-
-* filter caps
-XCR VREF VSS cap_cmim w=10u l=10u
 XCB VBP VDD cap_cmim w=10u l=10u
+
+* tail bias VBNL, 50 uA at a quarter of the IBIAS density
+* Tails on VBNL saturate with 80 mV across them, under the 0.13 V that the NMOS pairs leave.
+XPL VBNL VBP VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XNL VBNL VBNL NLS VSS sg13_lv_nmos w=53.33u l=0.5u ng=12 as=14p ad=12p ps=70u pd=60u
+XSNL NLS PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XPDL VBNL PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.35p ad=0.35p ps=2.7u pd=2.7u
+
+* pair replica: 3 fingers of the pair's 5u, 1/106.7 of one side, on 1/213 of the footer
+* Gate and drain are tied, as the pair's are through RF, and 56 uA scales to 6 mA a side.
+XFEED VRD VBP VDD VDD sg13_lv_pmos w=4.5u l=0.5u ng=1 as=1.6p ad=1.6p ps=9.7u pd=9.7u
+XMR VRD VRD RSRC VSS sg13_lv_nmos w=15u l=0.5u ng=3 as=4.5p ad=3p ps=20u pd=14u
+XFR RSRC VFG VSS VSS sg13_lv_nmos w=2.8u l=0.13u ng=1 as=1p ad=1p ps=6.3u pd=6.3u
+
+* footer amplifier, first stage: 50 uA tail, VG on the diode side
+XFT FAT VBNL FTS VSS sg13_lv_nmos w=53.33u l=0.5u ng=12 as=14p ad=12p ps=70u pd=60u
+XST FTS PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XFA1 FAD VG FAT VSS sg13_lv_nmos w=100u l=1u ng=20 as=30p ad=25p ps=140u pd=120u
+XFA2 FAX VRD FAT VSS sg13_lv_nmos w=100u l=1u ng=20 as=30p ad=25p ps=140u pd=120u
+XFL1 FAD FAD VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.4p ad=1.6p ps=11u pd=8u
+XFL2 FAX FAD VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.4p ad=1.6p ps=11u pd=8u
+
+* footer amplifier, second stage: 135 uA, VFG from 0.1 V to VDD - 0.1 V
+* Six load widths against two sinks, which run 1.5 times their tail current with VFG near 0.85 V.
+XFO VFG FAX VDD VDD sg13_lv_pmos w=48u l=2u ng=12 as=14.4p ad=12p ps=66u pd=60u
+XFS1 VFG VBNL FSS1 VSS sg13_lv_nmos w=53.33u l=0.5u ng=12 as=14p ad=12p ps=70u pd=60u
+XSS1 FSS1 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XFS2 VFG VBNL FSS2 VSS sg13_lv_nmos w=53.33u l=0.5u ng=12 as=14p ad=12p ps=70u pd=60u
+XSS2 FSS2 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
+
+* Miller compensation, about 20 MHz crossover with 1.2 pF of footer gates
+XRZF FAX FAZ VSS rppd w=2u l=7.6u b=0
+XCCF FAZ VFG cap_cmim w=26u l=26u
+
+* footer off in power-down
+XPUX FAX PDB VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XPDF VFG PD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
 .ends bias

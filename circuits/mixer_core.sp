@@ -1,19 +1,19 @@
 * Melora mixer core
-.subckt mixer_core VDD VSS BBP BBN OUTP OUTN GP GN VBP VKEEP PD DP DN
+.subckt mixer_core VDD VSS BBP BBN OUTP OUTN GP GN VBP VG VFG PRE DP DN
 
-* footer gate drive
-XINVP PDB PD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.2p ad=0.8p ps=6u pd=4u
-XINVN PDB PD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
-
-* shared footer, 12 mA at about 20 mV, off in power-down
-XF1 SRC PDB VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=18p ad=15p ps=80u pd=70u
-XF2 SRC PDB VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=18p ad=15p ps=80u pd=70u
-XF3 SRC PDB VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=18p ad=15p ps=80u pd=70u
-XF4 SRC PDB VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=18p ad=15p ps=80u pd=70u
-XF5 SRC PDB VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=18p ad=15p ps=80u pd=70u
-XF6 SRC PDB VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=18p ad=15p ps=80u pd=70u
-XF7 SRC PDB VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=18p ad=15p ps=80u pd=70u
-XF8 SRC PDB VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=18p ad=15p ps=80u pd=70u
+* shared footer, 12 mA at about 30 mV in triode, gate VFG set by the footer loop
+* Ten units so that VFG stays near 0.85 V at 1.08 V and -40 C; each unit leaks about
+* 50 nA at 85 C in power-down, which the gate reference supplies through the keepers.
+XF1 SRC VFG VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=18p ad=15p ps=80u pd=70u
+XF2 SRC VFG VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=18p ad=15p ps=80u pd=70u
+XF3 SRC VFG VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=18p ad=15p ps=80u pd=70u
+XF4 SRC VFG VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=18p ad=15p ps=80u pd=70u
+XF5 SRC VFG VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=18p ad=15p ps=80u pd=70u
+XF6 SRC VFG VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=18p ad=15p ps=80u pd=70u
+XF7 SRC VFG VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=18p ad=15p ps=80u pd=70u
+XF8 SRC VFG VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=18p ad=15p ps=80u pd=70u
+XF9 SRC VFG VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=18p ad=15p ps=80u pd=70u
+XF10 SRC VFG VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=18p ad=15p ps=80u pd=70u
 
 * input pair M1, 16 units of 100u/0.5u: 6 mA at gm/Id near 15 for about 90 mS, 800 um2
 XM1_1 DP BBP SRC VSS sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
@@ -73,9 +73,13 @@ XM4_8 DN VBP VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6 as=9p ad=7.5p ps=42u pd=36u
 XRF1 DP BBP VSS rppd w=4u l=2.8u b=0
 XRF2 DN BBN VSS rppd w=4u l=2.8u b=0
 
-* keeper, about 100 kohm to VKEEP
-XRK1 BBP VKEEP VSS rhigh w=0.5u l=34u b=0
-XRK2 BBN VKEEP VSS rhigh w=0.5u l=34u b=0
+* keepers, 12 kohm to VG in every mode
+XRK1 BBP VG VSS rhigh w=1u l=8.8u b=0
+XRK2 BBN VG VSS rhigh w=1u l=8.8u b=0
+
+* keeper bypass while PRE is high, about 200 ohm at 1.08 V and -40 C with the gate near 0.45 V
+XBY1 BBP PRE VG VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=10p ad=10p ps=56u pd=56u
+XBY2 BBN PRE VG VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=10p ad=10p ps=56u pd=56u
 
 * switch quad, each switch 6 units of 12u/0.5u, so VLOB stays 0.15 V below VDD at 1.08 V
 XM5_1 OUTP GP DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u

@@ -1,0 +1,18 @@
+* Melora sleep-state start
+
+* input gates start at their settled sleep voltage
+.ic v(BBP)={vgp} v(BBN)={vgn}
+
+.control
+* solve the sleep state for the input coupling capacitors
+alterparam asleep=1
+reset
+op
+let sleep_gp = v(bbp)
+let sleep_gn = v(bbn)
+echo sleep_gate_v = $&sleep_gp
+alterparam asleep=0
+alterparam vgp=$&sleep_gp
+alterparam vgn=$&sleep_gn
+reset
+.endc
