@@ -2,7 +2,9 @@
 
 `timescale 1ns / 1ps
 
-module melora_ctrl (
+module melora_ctrl #(
+  parameter int FIRST_WAKE_CYCLES = 100_000
+) (
   input  logic clk,
   input  logic rst_n,
   input  logic enable,
@@ -10,6 +12,7 @@ module melora_ctrl (
   input  logic test_mode,
   input  logic dec,
   output logic pd,
+  output logic pre,
   output logic det_en,
   output logic test_en,
   output logic ready,
@@ -24,6 +27,15 @@ module melora_ctrl (
   localparam int COUNT_BITS    = $clog2(WAKE_CYCLES);
   localparam int HIGH_BITS     = $clog2(SAMPLE_CYCLES + 1);
 
+  // first-wake count
+  localparam bit FIRST_WAKE = FIRST_WAKE_CYCLES > 0;
+  localparam int FIRST_BITS = FIRST_WAKE_CYCLES > 1 ? $clog2(FIRST_WAKE_CYCLES) : 1;
+  localparam logic [FIRST_BITS-1:0] FIRST_LAST =
+    FIRST_WAKE ? FIRST_BITS'(FIRST_WAKE_CYCLES - 1) : '0;
+
+  if (FIRST_WAKE_CYCLES < 0)
+    $error("FIRST_WAKE_CYCLES must not be negative");
+
   typedef enum logic [1:0] {IDLE, SETTLE, SAMPLE} phase_t;
 
   phase_t                phase;
@@ -31,12 +43,14 @@ module melora_ctrl (
   logic [HIGH_BITS-1:0]  highs;
   logic [HIGH_BITS-1:0]  total;
   logic                  served;
+  logic [FIRST_BITS-1:0] first_count;
 
   assign total = highs + dec;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       pd      <= 1'b1;
+      pre     <= FIRST_WAKE;
       det_en  <= 1'b0;
       test_en <= 1'b0;
       ready   <= 1'b0;
@@ -46,6 +60,8 @@ module melora_ctrl (
       count   <= '0;
       highs   <= '0;
       served  <= 1'b0;
+
+      first_count <= '0;
     end else begin
       // clear the result when a new request arrives
       if (!check) begin
@@ -55,7 +71,15 @@ module melora_ctrl (
         done <= 1'b0;
       end
 
-      if (!enable) begin
+      // Hold pd high and ignore enable until the first-wake count ends. A
+      // pending enable lowers pd a clock after pre falls, so that the gate
+      // reference leaves its precharge before the blocks power up.
+      if (pre) begin
+        if (first_count == FIRST_LAST)
+          pre <= 1'b0;
+        else
+          first_count <= first_count + 1'b1;
+      end else if (!enable) begin
         // Raise pd only once det_en has fallen, a clock later, so that the
         // detector is never enabled with the analog blocks powered down.
         if (!det_en)

@@ -53,16 +53,17 @@ aclk [clk rst_n enable check test_mode dec]
 
 * controller, ports in declaration order, inputs then outputs
 actrl [clk_d rst_n_d enable_d check_d test_mode_d dec_d]
-+ [pd_d det_en_d test_en_d ready_d pass_d done_d] melora_ctrl
++ [pd_d pre_d det_en_d test_en_d ready_d pass_d done_d] melora_ctrl
 .model melora_ctrl d_cosim simulation="ivlng" delay={tcosim}
 + sim_args=["$ROOT/build/ctrl/melora_ctrl.vvp"]
 
 * output bridges and the analog pins they drive
-aout [pd_d det_en_d test_en_d ready_d pass_d done_d]
-+ [pd det_en test_en ready pass done] to_analog
+aout [pd_d pre_d det_en_d test_en_d ready_d pass_d done_d]
++ [pd pre det_en test_en ready pass done] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
 + input_load=1f t_rise={tedge} t_fall={tedge})
 cpd pd 0 {cload}
+cpre pre 0 {cload}
 cdet det_en 0 {cload}
 ctesten test_en 0 {cload}
 cready ready 0 {cload}
@@ -70,19 +71,34 @@ cpass pass 0 {cload}
 cdone done 0 {cload}
 
 .control
-save enable pd det_en test_en ready pass done
+save enable pd pre det_en test_en ready pass done
 tran 10p 1020n 0 100p
 
 * check that the controller loaded and left reset
 let pd_reset = -1
 let pd_ready = -1
+let pre_ready = -1
 meas tran pd_reset find v(pd) at=20n
 meas tran pd_ready find v(pd) at=250n
+meas tran pre_ready find v(pre) at=250n
+
+* The deck starts from the settled sleep state, so the build must skip the
+* first-wake count and hold pre low.
+if pd_reset gt 1.8 * vdd_half and pre_ready gt vdd_half
+  echo "ERROR: pre is not low after reset; build the controller with make -C rtl cosim"
+  echo ready_delay_ns = -1
+  echo pass_flag = -1
+  echo det_en_ok = -1
+  echo pre_ok = -1
+  quit 1
+end
+
 if pd_reset lt 1.8 * vdd_half or pd_ready gt 0.2 * vdd_half
   echo "ERROR: the controller did not run in d_cosim (pd in reset and after wake-up)"
   echo ready_delay_ns = -1
   echo pass_flag = -1
   echo det_en_ok = -1
+  echo pre_ok = -1
   quit 1
 end
 
@@ -135,6 +151,7 @@ let test_en_ok = (test_on gt vdd_half) and (det_test gt vdd_half)
 let pd_after_det_ns = (pd_rise - det_fall) * 1e9
 let overlap = (v(det_en) gt vdd_half) and (v(pd) gt vdd_half)
 let det_en_ok = vecmax(overlap) lt 0.5
+let pre_ok = vecmax(v(pre)) lt vdd_half
 echo ready_delay_ns = $&ready_delay_ns
 echo check_wait_ns = $&check_wait_ns
 echo check_ns = $&check_ns
@@ -143,6 +160,7 @@ echo reject_ok = $&reject_ok
 echo test_en_ok = $&test_en_ok
 echo pd_after_det_ns = $&pd_after_det_ns
 echo det_en_ok = $&det_en_ok
+echo pre_ok = $&pre_ok
 rusage time
 .endc
 

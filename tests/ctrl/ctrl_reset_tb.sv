@@ -5,6 +5,7 @@
 module ctrl_reset_tb;
 
   localparam real PERIOD_NS = 10.0;
+  localparam int  FIRST_WAKE_CYCLES = 100_000;
 
   logic clk = 1'b0;
   logic rst_n;
@@ -12,7 +13,7 @@ module ctrl_reset_tb;
   logic check;
   logic test_mode;
   logic dec;
-  logic pd, det_en, test_en, ready, pass, done;
+  logic pd, pre, det_en, test_en, ready, pass, done;
 
   `include "report.svh"
 
@@ -22,12 +23,13 @@ module ctrl_reset_tb;
 
   // Report every output that is X or Z.
   task automatic sample(input string name);
-    logic [5:0] outputs;
+    logic [6:0] outputs;
     string      unknown;
 
-    outputs = {pd, det_en, test_en, ready, pass, done};
+    outputs = {pd, pre, det_en, test_en, ready, pass, done};
     unknown = "";
     if ($isunknown(pd))      unknown = {unknown, " pd"};
+    if ($isunknown(pre))     unknown = {unknown, " pre"};
     if ($isunknown(det_en))  unknown = {unknown, " det_en"};
     if ($isunknown(test_en)) unknown = {unknown, " test_en"};
     if ($isunknown(ready))   unknown = {unknown, " ready"};
@@ -35,7 +37,7 @@ module ctrl_reset_tb;
     if ($isunknown(done))    unknown = {unknown, " done"};
 
     if (!$isunknown(outputs))
-      report(name, 1'b1, $sformatf("outputs %b (pd det_en test_en ready pass done)", outputs));
+      report(name, 1'b1, $sformatf("outputs %b (pd pre det_en test_en ready pass done)", outputs));
     else
       report(name, 1'b0, {"unknown", unknown});
   endtask
@@ -55,6 +57,13 @@ module ctrl_reset_tb;
     @(negedge clk);
     rst_n = 1'b1;
     for (int i = 1; i <= 4; i++) begin
+      @(posedge clk);
+      #1 sample($sformatf("clock %0d after release", i));
+    end
+
+    // sample across the end of the first-wake count
+    repeat (FIRST_WAKE_CYCLES - 6) @(posedge clk);
+    for (int i = FIRST_WAKE_CYCLES - 1; i <= FIRST_WAKE_CYCLES + 1; i++) begin
       @(posedge clk);
       #1 sample($sformatf("clock %0d after release", i));
     end

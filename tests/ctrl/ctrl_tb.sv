@@ -9,6 +9,7 @@ module ctrl_tb;
   localparam int  WAKE_CYCLES   = 20;
   localparam int  SETTLE_CYCLES = 8;
   localparam int  CHECK_CYCLES  = 24;
+  localparam int  FIRST_WAKE_CYCLES = 100_000;
 
   logic clk       = 1'b0;
   logic rst_n     = 1'b0;
@@ -16,7 +17,7 @@ module ctrl_tb;
   logic check     = 1'b0;
   logic test_mode = 1'b0;
   logic dec       = 1'b0;
-  logic pd, det_en, test_en, ready, pass, done;
+  logic pd, pre, det_en, test_en, ready, pass, done;
 
   `include "report.svh"
 
@@ -44,6 +45,7 @@ module ctrl_tb;
   realtime enable_rose_at, check_rose_at;
   realtime pd_fell_at, pd_rose_at, ready_rose_at;
   realtime det_en_rose_at, det_en_fell_at, done_rose_at;
+  realtime release_at, pre_fell_at;
 
   always @(posedge enable) enable_rose_at = $realtime;
   always @(posedge check) check_rose_at = $realtime;
@@ -53,6 +55,37 @@ module ctrl_tb;
   always @(posedge det_en) det_en_rose_at = $realtime;
   always @(negedge det_en) det_en_fell_at = $realtime;
   always @(posedge done) done_rose_at = $realtime;
+  always @(posedge rst_n) release_at = $realtime;
+  always @(negedge pre) pre_fell_at = $realtime;
+
+  // count rising edges since the release of rst_n
+  int edges = 0;
+
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      edges <= 0;
+    else
+      edges <= edges + 1;
+
+  // watch the first wake and the outputs at every falling edge
+  int pre_errors = 0;
+  int first_wake_errors = 0;
+  int unknowns = 0;
+
+  // Copy the outputs into one vector first, because Icarus returns 1 from
+  // $isunknown on a concatenation even when every bit is known.
+  logic [6:0] outputs;
+
+  always @(negedge clk) begin
+    outputs = {pd, pre, det_en, test_en, ready, pass, done};
+    if ($isunknown(outputs))
+      unknowns++;
+    if (pre !== (edges < FIRST_WAKE_CYCLES))
+      pre_errors++;
+    if (edges < FIRST_WAKE_CYCLES
+        && (pd !== 1'b1 || ready !== 1'b0 || det_en !== 1'b0 || test_en !== 1'b0))
+      first_wake_errors++;
+  end
 
   // watch det_en against pd
   int overlaps = 0;
@@ -68,8 +101,8 @@ module ctrl_tb;
 
   // stop a hung run
   initial begin
-    #50us;
-    $display("FAIL  run did not finish within 50 us");
+    #10ms;
+    $display("FAIL  run did not finish within 10 ms");
     failed++;
     $display("%0d passed, %0d failed", passed, failed);
     $stop(0);
@@ -88,6 +121,11 @@ module ctrl_tb;
     for (int i = 0; i < limit && done !== 1'b1; i++)
       @(negedge clk);
   endtask
+
+  // Time of the rising edge that ends a first-wake count started at release_at.
+  function automatic realtime first_wake_end();
+    return release_at + (FIRST_WAKE_CYCLES - 0.5) * PERIOD_NS;
+  endfunction
 
   function automatic bit near(input realtime value, input realtime target);
     return value > target - 0.01 && value < target + 0.01;
@@ -132,11 +170,24 @@ module ctrl_tb;
 
     // hold reset
     clocks(3);
-    report("reset", pd === 1'b1 && det_en === 1'b0 && test_en === 1'b0
+    report("reset", pd === 1'b1 && pre === 1'b1 && det_en === 1'b0 && test_en === 1'b0
            && ready === 1'b0 && pass === 1'b0 && done === 1'b0,
-           $sformatf("pd %b det_en %b test_en %b ready %b pass %b done %b",
-                     pd, det_en, test_en, ready, pass, done));
+           $sformatf("pd %b pre %b det_en %b test_en %b ready %b pass %b done %b",
+                     pd, pre, det_en, test_en, ready, pass, done));
     rst_n = 1'b1;
+
+    // first wake with enable low
+    $display("running the first-wake count of %0d clocks", FIRST_WAKE_CYCLES);
+    clocks(FIRST_WAKE_CYCLES - 1);
+    report("first wake, last clock", pre === 1'b1 && pd === 1'b1 && ready === 1'b0
+           && det_en === 1'b0 && test_en === 1'b0 && pass === 1'b0 && done === 1'b0,
+           $sformatf("%0d clocks after release, pre %b pd %b ready %b det_en %b",
+                     edges, pre, pd, ready, det_en));
+    clocks(1);
+    report("first wake, end", pre === 1'b0 && pd === 1'b1 && ready === 1'b0
+           && near(pre_fell_at, first_wake_end()),
+           $sformatf("pre %b pd %b ready %b, pre fell %.1f ns after release",
+                     pre, pd, ready, pre_fell_at - release_at));
     clocks(2);
 
     // wake up
@@ -211,22 +262,74 @@ module ctrl_tb;
     clocks(SETTLE_CYCLES + 4);
     #(PERIOD_NS / 4) rst_n = 1'b0;
     #0.1;
-    report("reset mid-check", pd === 1'b1 && det_en === 1'b0 && test_en === 1'b0
+    report("reset mid-check", pd === 1'b1 && pre === 1'b1 && det_en === 1'b0 && test_en === 1'b0
            && ready === 1'b0 && pass === 1'b0 && done === 1'b0,
-           $sformatf("pd %b det_en %b ready %b pass %b done %b",
-                     pd, det_en, ready, pass, done));
+           $sformatf("pd %b pre %b det_en %b ready %b pass %b done %b",
+                     pd, pre, det_en, ready, pass, done));
     clocks(2);
     rst_n = 1'b1;
-    wait_ready(WAKE_CYCLES + 4);
+    $display("running the first-wake count with enable and check held");
+    wait_ready(FIRST_WAKE_CYCLES + WAKE_CYCLES + 4);
+    report("enable held through first wake",
+           ready === 1'b1 && near(pre_fell_at, first_wake_end())
+           && near(pd_fell_at - pre_fell_at, PERIOD_NS)
+           && near(ready_rose_at - pd_fell_at, WAKE_CYCLES * PERIOD_NS),
+           $sformatf("pd fell %.1f ns after pre, ready %.1f ns after pd",
+                     pd_fell_at - pre_fell_at, ready_rose_at - pd_fell_at));
     wait_done(CHECK_CYCLES + 4);
     report("check after reset", done === 1'b1 && pass === 1'b1,
            $sformatf("ready %.1f ns after pd fell, done %b pass %b",
                      ready_rose_at - pd_fell_at, done, pass));
-    check = 1'b0;
+    check  = 1'b0;
+    enable = 1'b0;
+    clocks(3);
+
+    // reset halfway through the first wake
+    rst_n = 1'b0;
     clocks(2);
+    rst_n = 1'b1;
+    $display("running half a first-wake count, then a reset");
+    clocks(FIRST_WAKE_CYCLES / 2);
+    #(PERIOD_NS / 4) rst_n = 1'b0;
+    #0.1;
+    report("reset mid first wake", pre === 1'b1 && pd === 1'b1 && ready === 1'b0,
+           $sformatf("%0d clocks after release, pre %b pd %b ready %b",
+                     FIRST_WAKE_CYCLES / 2, pre, pd, ready));
+    clocks(2);
+    rst_n = 1'b1;
+
+    // raise enable halfway through the restarted count
+    $display("running the restarted first-wake count, enable raised halfway");
+    clocks(FIRST_WAKE_CYCLES / 2);
+    enable = 1'b1;
+    clocks(FIRST_WAKE_CYCLES - FIRST_WAKE_CYCLES / 2 - 1);
+    report("restarted first wake, last clock", pre === 1'b1 && pd === 1'b1 && ready === 1'b0,
+           $sformatf("%0d clocks after the second release, pre %b pd %b ready %b",
+                     edges, pre, pd, ready));
+    clocks(1);
+    report("restarted first wake, end", pre === 1'b0 && near(pre_fell_at, first_wake_end()),
+           $sformatf("pre %b, pre fell %.1f ns after the second release",
+                     pre, pre_fell_at - release_at));
+    report("enable during first wake, pd held", pd === 1'b1 && ready === 1'b0,
+           $sformatf("pd %b ready %b on the clock that ends the count", pd, ready));
+    wait_ready(WAKE_CYCLES + 4);
+    report("enable during first wake, served",
+           ready === 1'b1 && pd === 1'b0 && pre === 1'b0
+           && near(pd_fell_at - pre_fell_at, PERIOD_NS)
+           && near(ready_rose_at - pd_fell_at, WAKE_CYCLES * PERIOD_NS),
+           $sformatf("pd fell %.1f ns after pre, ready %.1f ns after pd",
+                     pd_fell_at - pre_fell_at, ready_rose_at - pd_fell_at));
+    enable = 1'b0;
+    clocks(3);
 
     report("det_en never high with pd high", overlaps == 0,
            $sformatf("%0d overlaps", overlaps));
+    report("pre follows the first-wake count", pre_errors == 0,
+           $sformatf("%0d clocks with pre wrong", pre_errors));
+    report("pd high and ready low through first wake", first_wake_errors == 0,
+           $sformatf("%0d clocks with pd low, ready high or the detector on", first_wake_errors));
+    report("no output unknown", unknowns == 0,
+           $sformatf("%0d clocks with an unknown output", unknowns));
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0)

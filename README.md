@@ -106,10 +106,16 @@ prints.
 | DEC | output | Comparator decision |
 | ATEST | output | Detector voltage on the DC test pin |
 
-The controller (rtl/melora_ctrl.sv) drives PD, DET_EN and TEST_EN. It lowers
-PD on enable, raises ready 20 clocks later, and on a check request waits for
-ready, enables the detector for 8 clocks, samples DEC on 16 clocks and
+The controller (rtl/melora_ctrl.sv) drives PD, PRE, DET_EN and TEST_EN. It
+lowers PD on enable, raises ready 20 clocks later, and on a check request waits
+for ready, enables the detector for 8 clocks, samples DEC on 16 clocks and
 latches pass when at least 14 are high.
+
+After every reset the controller first holds PD and PRE high for
+FIRST_WAKE_CYCLES clocks (100 000, or 1 ms at 100 MHz), so that the off-chip
+input coupling capacitors charge to VG. An enable that arrives in this period
+is served when it ends. The d_cosim build (make -C rtl cosim) sets the count to
+zero, because the decks start from the settled sleep state.
 
 ## Tree
 
