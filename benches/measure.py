@@ -13,6 +13,8 @@ WINDOW = 1 / FBB
 SERVO_GUARD_V = 2e-3
 RSOURCE_DIFF = 100.0
 RLOAD_DIFF = 100.0
+FOOTER_LEAST_DROP_V = 0.010
+VLOB_HEADROOM_V = 0.15
 
 
 class MeasureError(Exception):
@@ -108,11 +110,18 @@ def settle_time(times, values, final, tolerance):
 
 
 def system(folder, params):
-    data = load(os.path.join(folder, "system.dat"), ["vout", "servo_err", "vlob", "v(pd)", "v(pass)", "v(done)"])
+    data = load(os.path.join(folder, "system.dat"),
+                ["vout", "servo_err", "vlob", "v(pd)", "v(pre)", "v(pass)", "v(done)", "gate_cm"])
     time = data["time"]
     stop = time[-1]
     release = params["ten"]
     source_peak = 2 * params["abb"]
+    vdd = params["vdd"]
+
+    # the controller must hold pre low, since this run starts from the sleep state
+    after_reset = time > params.get("trst", 0) + 2e-9
+    if np.any(data["v(pre)"][after_reset] > vdd / 2):
+        raise MeasureError("pre is high after reset: the controller was built with a first-wake count")
 
     # gain in one-period windows from the release to the end
     ends = np.arange(release + WINDOW, stop + 1e-15, WINDOW / 4)
@@ -120,26 +129,49 @@ def system(folder, params):
     final_gain = float(np.mean(gains[ends > stop - 2 * WINDOW + 1e-15]))
     wake = settle_time(ends, gains, final_gain, 1.0) - release
 
-    # servo error and VLOB over the final window
+    # servo error, VLOB and the gate common mode over the final window
+    final = select(time, stop - 2 * WINDOW, stop)
     error = guard_servo(time, data["servo_err"], stop - 2 * WINDOW, stop)
-    vlob = float(np.mean(data["vlob"][select(time, stop - 2 * WINDOW, stop)]))
+    vlob = float(np.mean(data["vlob"][final]))
+    gate_sleep = float(np.mean(data["gate_cm"][select(time, release - WINDOW / 2, release)]))
+    gate_final = float(np.mean(data["gate_cm"][final]))
 
     # controller flags at the end
-    vdd = params["vdd"]
     done = data["v(done)"][-1] > vdd / 2
     passed = data["v(pass)"][-1] > vdd / 2
     return {
         "cg_db": final_gain,
+        "first_window_delta_db": float(gains[0]) - final_gain,
         "wake_ns": wake * 1e9,
-        "servo_error_mv": error * 1e3,
+        "servo_error_mv": abs(error) * 1e3,
+        "gate_step_mv": (gate_final - gate_sleep) * 1e3,
         "vlob_v": vlob,
         "check_done": int(done),
         "check_pass": int(done and passed),
     }
 
 
+def nosignal(folder, params):
+    data = load(os.path.join(folder, "nosignal.dat"), ["servo_err", "v(pre)", "v(pass)", "v(done)", "det_diff"])
+    time = data["time"]
+    stop = time[-1]
+    vdd = params["vdd"]
+    after_reset = time > params.get("trst", 0) + 2e-9
+    if np.any(data["v(pre)"][after_reset] > vdd / 2):
+        raise MeasureError("pre is high after reset: the controller was built with a first-wake count")
+    guard_servo(time, data["servo_err"], stop - 2 * WINDOW, stop)
+
+    # a check that never finished must not read as a fail
+    if data["v(done)"][-1] < vdd / 2:
+        raise MeasureError("the detector check did not finish")
+    passed = data["v(pass)"][-1] > vdd / 2
+    return {"check_done": 1, "check_pass": int(passed),
+            "det_diff_mv": float(np.mean(data["det_diff"][select(time, stop - 2 * WINDOW, stop)])) * 1e3}
+
+
 def transfer(folder, params):
-    data = load(os.path.join(folder, "transfer.dat"), ["vout", "servo_err", "isupply"])
+    data = load(os.path.join(folder, "transfer.dat"), ["vout", "servo_err", "isupply", "vg", "footer_drop",
+                                                        "servo_tail", "footer_amp_tail", "vlob", "vfg"])
     time = data["time"]
     start, level, count = params["tstart"], params["tlevel"], int(params["levels"])
     vdd = params["vdd"]
@@ -172,10 +204,17 @@ def transfer(folder, params):
     fraction = (1.0 - compression[upper - 1]) / (compression[upper] - compression[upper - 1])
     op1db = powers[upper - 1] + fraction * (powers[upper] - powers[upper - 1])
 
-    # supply power over the small-signal levels
+    # supply power and the bias window over the small-signal levels
     mask = select(time, start, start + 3 * level)
     supply = float(np.mean(data["isupply"][mask])) * vdd
-    return {"cg_db": small, "op1db_dbm": op1db, "supply_mw": supply * 1e3}
+    mean = {name: float(np.mean(data[name][mask])) for name in
+            ("vg", "footer_drop", "servo_tail", "footer_amp_tail", "vlob", "vfg")}
+    return {"cg_db": small, "op1db_dbm": op1db, "supply_mw": supply * 1e3,
+            "vg_v": mean["vg"], "footer_drop_mv": mean["footer_drop"] * 1e3,
+            "footer_margin_mv": (mean["footer_drop"] - FOOTER_LEAST_DROP_V) * 1e3,
+            "servo_tail_mv": mean["servo_tail"] * 1e3, "footer_amp_tail_mv": mean["footer_amp_tail"] * 1e3,
+            "vlob_v": mean["vlob"], "vlob_headroom_mv": (vdd - VLOB_HEADROOM_V - mean["vlob"]) * 1e3,
+            "vfg_v": mean["vfg"], "vfg_headroom_mv": (vdd - mean["vfg"]) * 1e3}
 
 
 def leakage(folder, params):
@@ -217,15 +256,75 @@ def return_loss(folder, params):
     return figures
 
 
+BLOCKS = ("gref", "bias", "servo", "lo", "core", "det", "cmp", "test")
+
+
 def powerdown(folder, params):
-    data = load(os.path.join(folder, "powerdown.dat"), ["ivdd", "ibias_current", "gate_err"])
+    names = ["ivdd", "ibias_current", "gate_err"] + [f"i_{block}" for block in BLOCKS]
+    data = load(os.path.join(folder, "powerdown.dat"), names)
     time = data["time"]
     stop = time[-1]
     mask = select(time, stop - params["tavg"], stop)
     supply = float(np.mean(data["ivdd"][mask]))
     bias = float(np.mean(data["ibias_current"][mask]))
-    return {"ipd_ua": (supply + bias) * 1e6, "ipd_supply_ua": supply * 1e6,
-            "ipd_ibias_ua": bias * 1e6, "held_gate_error_mv": float(np.mean(data["gate_err"][mask])) * 1e3}
+    figures = {"ipd_ua": (supply + bias) * 1e6, "ipd_supply_ua": supply * 1e6, "ipd_ibias_ua": bias * 1e6}
+    for block in BLOCKS:
+        figures[f"ipd_{block}_ua"] = float(np.mean(data[f"i_{block}"][mask])) * 1e6
+    figures["held_gate_error_mv"] = float(np.mean(data["gate_err"][mask])) * 1e3
+
+    # gate reference step with the core asleep
+    step = load(os.path.join(folder, "powerdown_step.dat"), ["vg"])
+    vg_os = overshoot(step["time"], step["vg"], params["tstep"], params["step_settle"])
+    figures["vg_overshoot_pct"] = vg_os * 100
+    figures["vg_pm_deg"] = phase_margin_deg(vg_os)
+    return figures
+
+
+def powerup(folder, params):
+    data = load(os.path.join(folder, "powerup.dat"), ["vg", "gate_p", "gate_n"])
+    solved = read_values(os.path.join(folder, "powerup.op"), ["vg_solved", "vt_pair"])
+    time = data["time"]
+
+    # a degenerate zero-current solution must not pass
+    if solved["vg_solved"] < solved["vt_pair"]:
+        raise MeasureError(f"VG solved at {solved['vg_solved']:.3f} V, below the pair threshold of {solved['vt_pair']:.3f} V")
+
+    # VG against its solved value, and when it got there
+    vg_end = float(data["vg"][-1])
+    startup = abs(vg_end - solved["vg_solved"]) / solved["vg_solved"]
+    vg_time = settle_time(time, data["vg"], solved["vg_solved"], 0.01 * solved["vg_solved"])
+
+    # both gates within 1 mV of VG
+    worst = np.maximum(np.abs(data["gate_p"] - data["vg"]), np.abs(data["gate_n"] - data["vg"]))
+    charge_time = settle_time(time, worst, 0.0, 1e-3)
+    return {"vg_v": vg_end, "vg_startup_pct": startup * 100, "vg_start_us": vg_time * 1e6,
+            "gate_charge_us": charge_time * 1e6}
+
+
+def read_values(path, names):
+    """Read name value pairs from one line of a file that a deck wrote."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    words = open(path).read().split()
+    values = dict(zip(words[0::2], words[1::2]))
+    try:
+        return {name: float(values[name]) for name in names}
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no numbers for {names}")
+
+
+def detector_load(folder, params):
+    figures = {}
+    for enable, label in ((0, "off"), (1, "on")):
+        data = load(os.path.join(folder, f"detector_load_{enable}.dat"), ["va", "vb", "det_diff"])
+        time = data["time"]
+        stop = time[-1]
+        mask = select(time, stop - 2 * WINDOW, stop)
+        with_detector, _ = phasors(time[mask], data["va"][mask], [FUSB, FUSB - 2 * FBB])
+        alone, _ = phasors(time[mask], data["vb"][mask], [FUSB, FUSB - 2 * FBB])
+        figures[f"load_{label}_db"] = 20 * math.log10(abs(alone) / abs(with_detector))
+        figures[f"det_diff_{label}_mv"] = float(np.mean(data["det_diff"][mask])) * 1e3
+    return figures
 
 
 def smooth(time, signal, width):
@@ -258,20 +357,24 @@ def phase_margin_deg(overshoot_fraction):
 
 
 def stability(folder, params):
-    data = load(os.path.join(folder, "stability.dat"), ["vgate", "drain_cm", "vref", "servo_err"])
+    data = load(os.path.join(folder, "stability.dat"), ["vgate", "drain_cm", "vfg", "servo_err"])
     time = data["time"]
     period = 1 / FLO
     guard_servo(time, data["servo_err"], params["tservo"] - WINDOW / 2, params["tservo"])
     drain = smooth(time, data["drain_cm"], 2 * period)
     servo_os = overshoot(time, drain, params["tservo"], params["servo_settle"])
+    footer = smooth(time, data["vfg"], period)
+    footer_os = overshoot(time, footer, params["tfooter"], params["footer_settle"])
     gate = smooth(time, data["vgate"], period)
     feedback_os = overshoot(time, gate, params["tfeed"], params["feed_settle"])
     return {"servo_overshoot_pct": servo_os * 100, "servo_pm_deg": phase_margin_deg(servo_os),
+            "footer_overshoot_pct": footer_os * 100, "footer_pm_deg": phase_margin_deg(footer_os),
             "feedback_overshoot_pct": feedback_os * 100, "feedback_pm_deg": phase_margin_deg(feedback_os)}
 
 
-BENCHES = {"system": system, "transfer": transfer, "leakage": leakage,
-           "return_loss": return_loss, "powerdown": powerdown, "stability": stability}
+BENCHES = {"system": system, "nosignal": nosignal, "transfer": transfer, "leakage": leakage,
+           "return_loss": return_loss, "powerdown": powerdown, "powerup": powerup, "stability": stability,
+           "detector_load": detector_load}
 
 
 def main(argv):

@@ -1,46 +1,89 @@
-Melora power-down current, LO running
-.param flo=2.4e9 alo=0.3
+Melora power-down current, LO running, and the gate reference step
+* power-down current with the LO running, then a step into the gate reference with the LO stopped
+.param flo=2.4e9 alo=0.3 tpd=100n
+.param vref_step=2m tstep=2u tstop=10u
+.param asleep=1 vgp=0 vgn=0
 .option method=gear
 
 VDD VDD 0 {vdd}
-VIB VIB 0 {vdd}
-IB VIB IBIAS 50u
-
-* LO, 0.3 V peak from 50 ohm per side
-VLOP LOPS 0 sin(0 {alo} {flo})
-VLON LONS 0 sin(0 {-alo} {flo})
-RLOP LOPS LOP 50
-RLON LONS LON 50
+VSSR VSS 0 0
+.include "$ROOT/benches/stimulus.sp"
 
 * baseband source at rest
-RBBP 0 BBPR 50
-RBBN 0 BBNR 50
-CBBP BBPR BBP 100n
-CBBN BBNR BBN 100n
+VBBP BBPS 0 0
+VBBN BBNS 0 0
 
 * mixer in power-down, detector off
 VPD PD 0 {vdd}
+VPRE PRE 0 0
 VDE DET_EN 0 0
 VTE TEST_EN 0 0
 VCLK CLK 0 0
 VVTH VTH 0 0
-.include "$ROOT/circuits/melora.sp"
-XDUT VDD 0 BBP BBN LOP LON OUTP OUTN IBIAS VTH CLK PD DET_EN TEST_EN DEC ATEST melora
 XLC VDD OUTP OUTN lc_load
 RLOAD OUTP OUTN 100
 CATEST ATEST 0 5p
 
+* top level, placed flat so that each block's supply current can be probed
+* BEGIN copy of the melora top level
+* control input buffers, so the blocks see levels of this supply
+XPD1P PD_N PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XPD1N PD_N PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XPD2P PD_INT PD_N VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XPD2N PD_INT PD_N VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XPR1P PRE_N PRE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XPR1N PRE_N PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XPR2P PRE_INT PRE_N VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XPR2N PRE_INT PRE_N VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XDE1P DET_EN_N DET_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XDE1N DET_EN_N DET_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XDE2P DET_EN_INT DET_EN_N VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XDE2N DET_EN_INT DET_EN_N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XTE1P TEST_EN_N TEST_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XTE1N TEST_EN_N TEST_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XTE2P TEST_EN_INT TEST_EN_N VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.35p ad=0.35p ps=2.7u pd=2.7u
+XTE2N TEST_EN_INT TEST_EN_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+
+XGREF VDD VSS PRE_INT VG gate_reference
+XBIAS VDD VSS IBIAS PD_INT VG VBP VBNL VFG bias
+XSERVO VDD VSS DP DN VG VBNL PD_INT VLOB quad_servo
+XLO VDD VSS LOP LON PD_INT VLOB GP GN lo_buffer
+XCORE VDD VSS BBP BBN OUTP OUTN GP GN VBP VG VFG PRE_INT DP DN mixer_core
+XDET VDD VSS OUTP OUTN DET_EN_INT VDET VREFD envelope_detector
+XCMP VDD VSS CLK DET_EN_INT VDET VREFD VTH DEC latch_comparator
+XTEST VDD VSS TEST_EN_INT VDET ATEST test_switch
+
+* wire loads between blocks, schematic estimate
+CWVLOB VLOB VSS 50f
+CWVG VG VSS 50f
+CWVFG VFG VSS 50f
+CWVBNL VBNL VSS 30f
+CWVBP VBP VSS 100f
+CWVDET VDET VSS 20f
+* END copy of the melora top level
+.probe i(XGREF,1) i(XBIAS,1) i(XSERVO,1) i(XLO,1) i(XCORE,1) i(XDET,1) i(XCMP,1) i(XTEST,1)
+
+.include "$ROOT/benches/sleep_state.sp"
+
 .control
-save i(vdd) i(vib) v(bbp) v(ibias) v(xdut.vlob)
+* current in power-down with the LO running
+save i(vdd) i(vib) v(bbp) v(bbn) v(vg) xgref:vdd#branch xbias:vdd#branch xservo:vdd#branch xlo:vdd#branch xcore:vdd#branch xdet:vdd#branch xcmp:vdd#branch xtest:vdd#branch
 tran 10p 100n 0 10p
-linearize i(vdd) i(vib) v(bbp) v(ibias) v(xdut.vlob)
+linearize i(vdd) i(vib) v(bbp) v(bbn) v(vg) xgref:vdd#branch xbias:vdd#branch xservo:vdd#branch xlo:vdd#branch xcore:vdd#branch xdet:vdd#branch xcmp:vdd#branch xtest:vdd#branch
 let ivdd = -i(vdd)
 let ibias_current = -i(vib)
-let gate_err = v(bbp) - v(ibias)
-let vlob = v(xdut.vlob)
+let gate_err = (v(bbp) + v(bbn)) / 2 - v(vg)
+let i_gref = xgref:vdd#branch
+let i_bias = xbias:vdd#branch
+let i_servo = xservo:vdd#branch
+let i_lo = xlo:vdd#branch
+let i_core = xcore:vdd#branch
+let i_det = xdet:vdd#branch
+let i_cmp = xcmp:vdd#branch
+let i_test = xtest:vdd#branch
 set wr_singlescale
 set wr_vecnames
-wrdata powerdown.dat ivdd ibias_current gate_err vlob
+wrdata powerdown.dat ivdd ibias_current gate_err i_gref i_bias i_servo i_lo i_core i_det i_cmp i_test
 shell sh "$ROOT/benches/cpu_time.sh"
 .endc
 .end

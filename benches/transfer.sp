@@ -33,18 +33,21 @@ CATEST ATEST 0 5p
 
 .control
 * run awake
-save v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vg) v(xdut.vlob) v(xdut.vfg) v(xdut.xcore.src) i(vdd) i(vib)
+save v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vg) v(xdut.vlob) v(xdut.vfg) v(xdut.xcore.src) v(xdut.xservo.ts) v(xdut.xservo.tss1) v(xdut.xbias.fat) v(xdut.xbias.fts) i(vdd) i(vib)
 tran 10p 600n 0 10p
-linearize v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vg) v(xdut.vlob) v(xdut.vfg) v(xdut.xcore.src) i(vdd) i(vib)
+linearize v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vg) v(xdut.vlob) v(xdut.vfg) v(xdut.xcore.src) v(xdut.xservo.ts) v(xdut.xservo.tss1) v(xdut.xbias.fat) v(xdut.xbias.fts) i(vdd) i(vib)
 let vout = v(outp) - v(outn)
 let servo_err = (v(xdut.dp) + v(xdut.dn)) / 2 - v(xdut.vg)
 let vlob = v(xdut.vlob)
 let vfg = v(xdut.vfg)
 let footer_drop = v(xdut.xcore.src)
+let vg = v(xdut.vg)
+let servo_tail = v(xdut.xservo.ts) - v(xdut.xservo.tss1)
+let footer_amp_tail = v(xdut.xbias.fat) - v(xdut.xbias.fts)
 let isupply = -i(vdd) - i(vib)
 set wr_singlescale
 set wr_vecnames
-wrdata transfer.dat vout servo_err vlob vfg footer_drop isupply
+wrdata transfer.dat vout servo_err vlob vfg footer_drop vg servo_tail footer_amp_tail isupply
 shell sh "$ROOT/benches/cpu_time.sh"
 .endc
 .end
