@@ -85,7 +85,7 @@ xccp GP drivep cap_cmim w=58u l=58u $ 5.1 pF, 11 times the quad gate for a ratio
 xccn GN driven cap_cmim w=58u l=58u
 
 * gate bias
-xrbp GP VLOB VSS rppd w=2u l=7.6u b=0 $ 1 k, 5 ns with the coupling capacitor, well above the servo crossover
-xrbn GN VLOB VSS rppd w=2u l=7.6u b=0
+xrbp GP VLOB VSS rppd w=2u l=3.8u b=0 $ 500 ohm, 2.5 ns with the coupling capacitor, well above the servo crossover
+xrbn GN VLOB VSS rppd w=2u l=3.8u b=0
 
 .ends lo_buffer

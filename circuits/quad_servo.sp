@@ -6,8 +6,8 @@ XINVP PDB PD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4
 XINVN PDB PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.35p ad=0.35p ps=2.7u pd=2.7u
 
 * sense drain common mode
-XRS1 DP CM VSS rhigh w=0.5u l=1.6u b=0 $ 4.5 kohm, so the pair's gate capacitance leaves the CM pole near 40 MHz
-XRS2 DN CM VSS rhigh w=0.5u l=1.6u b=0
+XRS1 DP CM VSS rhigh w=1u l=1.6u b=0 $ 2.2 kohm, so the pair's gate capacitance leaves the CM pole near 90 MHz
+XRS2 DN CM VSS rhigh w=1u l=1.6u b=0
 XCS CM VSS cap_cmim w=12u l=12u
 
 * first stage, 100 uA tail
@@ -37,7 +37,7 @@ XSS3 MSS3 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=
 
 * Miller compensation with nulling resistor
 XRZ X1 XZ VSS rppd w=2u l=7.6u b=0 $ 1 kohm, above 1/gm of XMO for a left-half-plane zero
-XCC XZ VLOB cap_cmim w=82u l=82u $ 10 pF: loop crossover near 5 MHz, under the VLOB pole at 30 MHz
+XCC XZ VLOB cap_cmim w=63u l=63u $ 6 pF: loop crossover near 10 MHz, under the VLOB pole at 60 MHz
 
 * power-down clamps
 XPDV VLOB PD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
