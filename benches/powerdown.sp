@@ -1,7 +1,7 @@
 Melora power-down current, LO running, and the gate reference step
 * power-down current with the LO running, then a step into the gate reference with the LO stopped
 .param flo=2.4e9 alo=0.3 tpd=100n
-.param vref_step=2m tstep=2u tstop=10u
+.param iref_step=0 tstep=100u
 .param asleep=1 vgp=0 vgn=0
 .option method=gear
 
@@ -23,6 +23,9 @@ VVTH VTH 0 0
 XLC VDD OUTP OUTN lc_load
 RLOAD OUTP OUTN 100
 CATEST ATEST 0 5p
+
+* reference step, 0.3 nA into the node that sets VG, about 2 to 5 mV of VG
+ISTEP 0 XGREF.VREF pwl(0 0 {tstep} 0 {tstep+1n} {iref_step})
 
 * top level, placed flat so that each block's supply current can be probed
 * BEGIN copy of the melora top level
@@ -84,6 +87,16 @@ let i_test = xtest:vdd#branch
 set wr_singlescale
 set wr_vecnames
 wrdata powerdown.dat ivdd ibias_current gate_err i_gref i_bias i_servo i_lo i_core i_det i_cmp i_test
+
+* step the gate reference with the core asleep and the LO stopped
+alterparam alo=0
+alterparam iref_step=0.3n
+reset
+save v(vg)
+tran 100n 400u 0 100n
+linearize v(vg)
+let vg = v(vg)
+wrdata powerdown_step.dat vg
 shell sh "$ROOT/benches/cpu_time.sh"
 .endc
 .end
