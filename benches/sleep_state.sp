@@ -7,6 +7,7 @@
 * solve the sleep state for the input coupling capacitors
 alterparam asleep=1
 reset
+save v(bbp) v(bbn)
 op
 let sleep_gp = v(bbp)
 let sleep_gn = v(bbn)
