@@ -35,7 +35,7 @@ CATEST ATEST 0 5p
 .control
 * run awake
 save v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vg)
-tran 10p 220n 0 10p
+tran 10p 160n 0 10p
 linearize v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vg)
 let vout = v(outp) - v(outn)
 let servo_err = (v(xdut.dp) + v(xdut.dn)) / 2 - v(xdut.vg)

@@ -44,6 +44,8 @@ let vg_solved = v(xdut.vg)
 let vt_pair = v(vtp)
 echo vg_solved_v = $&vg_solved
 echo vt_pair_v = $&vt_pair
+set vg_solved = $&vg_solved
+set vt_pair = $&vt_pair
 alterparam up=0
 reset
 
@@ -56,7 +58,7 @@ let vg = v(xdut.vg)
 set wr_singlescale
 set wr_vecnames
 wrdata powerup.dat vg gate_p gate_n
-echo "vg_solved $&vg_solved vt_pair $&vt_pair" > powerup.op
+echo "vg_solved $vg_solved vt_pair $vt_pair" > powerup.op
 shell sh "$ROOT/benches/cpu_time.sh"
 .endc
 .end

@@ -37,7 +37,7 @@ CATEST ATEST 0 5p
 .control
 * run awake
 save v(bbp) v(bbn) v(bbpr) v(bbps) v(xdut.dp) v(xdut.dn) v(xdut.vg)
-tran 20p 700n 0 10p
+tran 20p 600n 0 10p
 linearize v(bbp) v(bbn) v(bbpr) v(bbps) v(xdut.dp) v(xdut.dn) v(xdut.vg)
 let vpin = v(bbp) - v(bbn)
 let ipin = (v(bbps) - v(bbpr)) / 50

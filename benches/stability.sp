@@ -1,7 +1,7 @@
 Melora loop stability from step responses, LO running
 * servo: current into its drain common-mode sense; footer loop: current into the replica drain;
 * feedback: differential step at the baseband source
-.param flo=2.4e9 alo=0.3 icm_step=2u tservo=300n irep_step=2u tfooter=440n vstep=0.002 tfeed=480n
+.param flo=2.4e9 alo=0.3 icm_step=2u tservo=200n irep_step=2u tfooter=340n vstep=0.002 tfeed=380n
 .param asleep=0 vgp=0 vgn=0
 .option method=gear
 
@@ -38,7 +38,7 @@ CATEST ATEST 0 5p
 .control
 * run awake
 save v(bbp) v(bbn) v(xdut.dp) v(xdut.dn) v(xdut.vg) v(xdut.vfg)
-tran 10p 510n 0 10p
+tran 10p 410n 0 10p
 linearize v(bbp) v(bbn) v(xdut.dp) v(xdut.dn) v(xdut.vg) v(xdut.vfg)
 let vgate = v(bbp) - v(bbn)
 let drain_cm = (v(xdut.dp) + v(xdut.dn)) / 2

@@ -1,7 +1,7 @@
 Melora transfer: gain, supply power and compression
 * levels: 15 steps of 2 dB, each 20 ns, from about 20 dB below compression
 .param flo=2.4e9 alo=0.3 fbb=50e6
-.param abb0=0.012 stepdb=2 tlevel=20n tstart=300n tstop=600n
+.param abb0=0.012 stepdb=2 tlevel=20n tstart=200n tstop=500n
 .param asleep=0 vgp=0 vgn=0
 .option method=gear
 
@@ -33,9 +33,9 @@ CATEST ATEST 0 5p
 
 .control
 * run awake
-save v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vg) v(xdut.vlob) v(xdut.vfg) v(xdut.xcore.src) v(xdut.xservo.ts) v(xdut.xservo.tss1) v(xdut.xbias.fat) v(xdut.xbias.fts) i(vdd) i(vib)
-tran 10p 600n 0 10p
-linearize v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vg) v(xdut.vlob) v(xdut.vfg) v(xdut.xcore.src) v(xdut.xservo.ts) v(xdut.xservo.tss1) v(xdut.xbias.fat) v(xdut.xbias.fts) i(vdd) i(vib)
+save v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vg) v(xdut.vlob) v(xdut.vfg) v(xdut.xcore.src) v(xdut.xservo.ts) v(xdut.xservo.tss1) v(xdut.xbias.fat) v(xdut.xbias.fts1) i(vdd) i(vib)
+tran 10p 500n 0 10p
+linearize v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vg) v(xdut.vlob) v(xdut.vfg) v(xdut.xcore.src) v(xdut.xservo.ts) v(xdut.xservo.tss1) v(xdut.xbias.fat) v(xdut.xbias.fts1) i(vdd) i(vib)
 let vout = v(outp) - v(outn)
 let servo_err = (v(xdut.dp) + v(xdut.dn)) / 2 - v(xdut.vg)
 let vlob = v(xdut.vlob)
@@ -43,7 +43,7 @@ let vfg = v(xdut.vfg)
 let footer_drop = v(xdut.xcore.src)
 let vg = v(xdut.vg)
 let servo_tail = v(xdut.xservo.ts) - v(xdut.xservo.tss1)
-let footer_amp_tail = v(xdut.xbias.fat) - v(xdut.xbias.fts)
+let footer_amp_tail = v(xdut.xbias.fat) - v(xdut.xbias.fts1)
 let isupply = -i(vdd) - i(vib)
 set wr_singlescale
 set wr_vecnames
