@@ -40,7 +40,7 @@ VTE TEST_EN 0 0
 .include "$ROOT/benches/sleep_state.sp"
 
 .control
-* run from the supply ramp
+* run from reset
 save v(xdut.dp) v(xdut.dn) v(xdut.vg) v(pd) v(pre) v(pass) v(done) v(xdut.vdet) v(xdut.vrefd)
 * The detector needs only its mean level, so the step is twice that of the gain decks.
 tran 20p 500n 0 20p
