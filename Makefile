@@ -4,7 +4,7 @@ CONFIG := signoff/melora.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all ctrl system bench unit ctrl-test signoff pending test clean
+.PHONY: all ctrl system bench detector-sweep comparator-offset unit ctrl-test signoff pending test clean
 
 all: ctrl
 
@@ -19,6 +19,28 @@ system: ctrl
 # any bench at one corner, e.g. make bench BENCH=transfer CORNER=ss_hot
 bench: ctrl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# detector check at the four corners, one after another, results kept in build/
+DETECTOR_CORNERS := tt ss_cold ss_hot ff_hot
+detector-sweep:
+	@mkdir -p build
+	@rm -f build/detector_sweep.txt
+	@for corner in $(DETECTOR_CORNERS); do \
+	    echo "== detector_check_block $$corner" | tee -a build/detector_sweep.txt; \
+	    signoff sim -j 1 $(CONFIG) detector_check_block --corner $$corner --out build/signoff/det \
+	        > build/detector_sweep.log 2>&1; status=$$?; \
+	    cat build/detector_sweep.log | tee -a build/detector_sweep.txt; \
+	    grep -E '^level|^[a-z_0-9]+ = ' build/signoff/det/spec/detector_check_block/$$corner/run.log \
+	        | tee -a build/detector_sweep.txt; \
+	    [ $$status -eq 0 ] || exit $$status; \
+	done
+
+# comparator offset over 30 mismatch samples at tt
+comparator-offset:
+	@mkdir -p build
+	signoff sim -j 1 benches/blocks/comparator_offset.toml comparator_block --corner tt \
+	    --out build/signoff/offset > build/comparator_offset.txt 2>&1; status=$$?; \
+	    cat build/comparator_offset.txt; exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -2,7 +2,7 @@ Melora whole circuit with its controller
 * timing and levels
 .param flo=2.4e9 alo=0.3 fbb=50e6 abb=0.05
 .param tramp=20n trst=40n ten=80n tcheck=300n tstop=560n
-.param tclk=10n tedge=100p vth=4m
+.param tclk=10n tedge=100p vth=6m
 .param asleep=0 vgp=0 vgn=0
 .option method=gear
 

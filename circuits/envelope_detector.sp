@@ -2,33 +2,59 @@
 .subckt envelope_detector VDD VSS OUTP OUTN DET_EN VDET VREFD
 
 * enable header, gate low when DET_EN is high
+* The header is 0.5 um long because an off PMOS leaks 13 times less there than at 0.13 um.
 XINVP ENB DET_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.35p ad=0.35p ps=2.7u pd=2.7u
 XINVN ENB DET_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XHD VB ENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XHD VB ENB VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
 
-* signal coupling, 150 fF against about 20 fF at the anodes
-XCP OUTP AP cap_cmim w=10u l=10u
-XCN OUTN AN cap_cmim w=10u l=10u
+* anode bias, one Schottky drop above the replica cathode so that VREFD tracks the diodes
+XRT VB VA VSS rppd w=0.5u l=70u b=0
+XCA VA VSS cap_cmim w=3u l=3u
 
-* anode bias, 50 kohm keeps the diodes near 4 uA
-XRBP VB AP VSS rhigh w=0.5u l=16.7u b=0
-XRBN VB AN VSS rhigh w=0.5u l=16.7u b=0
-XRBR1 VB AR1 VSS rhigh w=0.5u l=16.7u b=0
-XRBR2 VB AR2 VSS rhigh w=0.5u l=16.7u b=0
+* replica of one rectifier branch, without coupling capacitors
+XRAB VA AB VSS rhigh w=0.5u l=1.35u b=0
+XDB AB KB VSS schottky_nbl1 Nx=1 Ny=1
+XRIB KB FB VSS rhigh w=0.5u l=1.35u b=0
+XRKB FB VSS VSS rppd w=0.5u l=175u b=0
 
-* signal diodes, full wave on the differential output
-XDP AP VDET dpantenna w=2u l=2u
-XDN AN VDET dpantenna w=2u l=2u
+* signal rectifier, the Schottky across OUTP and OUTN so that it sees no common mode
+* The 4 kohm isolation resistors keep 98 percent of the output swing on the diode against
+* the 66 fF coupling capacitors at 2.45 GHz.
+XRAS VA AS VSS rhigh w=0.5u l=1.35u b=0
+XCAS1 OUTP AS cap_cmim w=4.5u l=4.5u
+XCAS2 OUTP AS cap_cmim w=4.5u l=4.5u
+XCKS1 OUTN KS cap_cmim w=4.5u l=4.5u
+XCKS2 OUTN KS cap_cmim w=4.5u l=4.5u
+XDS AS KS VSS schottky_nbl1 Nx=1 Ny=1
+XRIS KS FS VSS rhigh w=0.5u l=1.35u b=0
+XRKS FS VSS VSS rppd w=0.5u l=175u b=0
 
-* reference diodes, no signal
-XDR1 AR1 VREFD dpantenna w=2u l=2u
-XDR2 AR2 VREFD dpantenna w=2u l=2u
-XCR1 AR1 VSS cap_cmim w=10u l=10u
-XCR2 AR2 VSS cap_cmim w=10u l=10u
+* reference rectifier, each node fed equally from OUTP and OUTN, so it sees the common mode
+* and no differential signal
+XRAR VA AR VSS rhigh w=0.5u l=1.35u b=0
+XCAR1 OUTP AR cap_cmim w=4.5u l=4.5u
+XCAR2 OUTN AR cap_cmim w=4.5u l=4.5u
+XCKR1 OUTP KR cap_cmim w=4.5u l=4.5u
+XCKR2 OUTN KR cap_cmim w=4.5u l=4.5u
+XDR AR KR VSS schottky_nbl1 Nx=1 Ny=1
+XRIR KR FR VSS rhigh w=0.5u l=1.35u b=0
+XRKR FR VSS VSS rppd w=0.5u l=175u b=0
 
-* envelope filters, 50 kohm and 1 pF settle in 50 ns and pass 3 percent of the 100 MHz beat
-XRLD VDET VSS VSS rhigh w=0.5u l=16.7u b=0
-XRLR VREFD VSS VSS rhigh w=0.5u l=16.7u b=0
-XCLD VDET VSS cap_cmim w=26u l=26u
-XCLR VREFD VSS cap_cmim w=26u l=26u
+* anode dummies, shorted Schottky devices
+* Each puts the same substrate capacitance on the anode as the rectifier puts on its
+* cathode. Without them the 440 mV common mode leaks across the diode and mixes with
+* the signal.
+XDSD AS AS VSS schottky_nbl1 Nx=1 Ny=1
+XDRD AR AR VSS schottky_nbl1 Nx=1 Ny=1
+
+* envelope filter, two differential sections
+* The capacitors sit between the branches, so the bias start charges none of them. They
+* take the 100 MHz beat between the sidebands to about 5 percent of the mean while the
+* difference settles in 80 ns.
+XR1S FS MS VSS rppd w=0.5u l=43u b=0
+XR1R FR MR VSS rppd w=0.5u l=43u b=0
+XC1 MS MR cap_cmim w=6u l=6u
+XR2S MS VDET VSS rppd w=0.5u l=58u b=0
+XR2R MR VREFD VSS rppd w=0.5u l=58u b=0
+XC2 VDET VREFD cap_cmim w=4u l=4u
 .ends envelope_detector

@@ -6,11 +6,14 @@ Latch comparator block bench
 .param tper=10n tedge=100p
 .param vrefd_level=0.3 vth_level=10m overdrive=3m
 .param tenable=42n tstep=98n
+.param ramp_span=12m tramp_start=200n tramp_stop=600n
+.csparam vth_source={vth_level}
 
 * one supply per comparator, so that each current can be read, and one for the loads
 vsupplyhigh vdd_high 0 {vdd}
 vsupplylow vdd_low 0 {vdd}
 vsupplyload vdd_load 0 {vdd}
+vsupplyramp vdd_ramp 0 {vdd}
 
 * clock from 50 ohm, rising edges at 45 ns plus whole periods
 * The clock is held low for the leakage window, because its edges move about 1 uA through
@@ -44,9 +47,22 @@ rthhigh th_source_high vth_high 1k
 vthlow th_source_low 0 pwl(0 0 {tstep} 0 {tstep+tedge} {vth_level})
 rthlow th_source_low vth_low 1k
 
+* switching point: the detector input ramps through VREFD + VTH, 12 mV over 40 clocks
+* The 1 kohm sources keep the lag behind the ramp under 0.01 mV, and the inputs are read
+* at each clock edge, so the lag does not enter the result.
+vdetramp det_source_ramp 0 pwl(0 {vrefd_level+vth_level-ramp_span/2} {tramp_start} {vrefd_level+vth_level-ramp_span/2} {tramp_stop} {vrefd_level+vth_level+ramp_span/2})
+rdetramp det_source_ramp vdet_ramp 1k
+cdetramp vdet_ramp 0 2p
+vreframp ref_source_ramp 0 {vrefd_level}
+rreframp ref_source_ramp vrefd_ramp 1k
+creframp vrefd_ramp 0 2p
+vthramp th_source_ramp 0 {vth_level}
+rthramp th_source_ramp vth_ramp 1k
+
 * comparators under test
 xhigh vdd_high 0 clk det_en vdet_high vrefd_high vth_high dec_high latch_comparator
 xlow vdd_low 0 clk det_en vdet_low vrefd_low vth_low dec_low latch_comparator
+xramp vdd_ramp 0 clk det_en vdet_ramp vrefd_ramp vth_ramp dec_ramp latch_comparator
 
 * controller input on each DEC
 xloadhighp dec_high_n dec_high vdd_load vdd_load sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -55,14 +71,17 @@ xloadlowp dec_low_n dec_low vdd_load vdd_load sg13_lv_pmos w=1u l=0.13u as=0.34p
 xloadlown dec_low_n dec_low 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 cwirehigh dec_high 0 10f
 cwirelow dec_low 0 10f
+xloadrampp dec_ramp_n dec_ramp vdd_load vdd_load sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xloadrampn dec_ramp_n dec_ramp 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+cwireramp dec_ramp 0 10f
 
 .option method=gear reltol=1e-4
 
 .control
-save clk dec_high dec_low vdd_high vsupplyhigh#branch vsupplylow#branch
+save clk dec_high dec_low vdd_high vsupplyhigh#branch vsupplylow#branch dec_ramp vdet_ramp vrefd_ramp
 
-echo comparator bench: 200 ns transient, two comparators
-tran 50p 200n
+echo comparator bench: 610 ns transient, three comparators
+tran 50p 610n
 
 * preset every measure so that one that fails stays visible
 let supply_voltage = 1e99
@@ -146,9 +165,31 @@ let drift_high = abs(off_high - off_early_high)/abs(off_high)
 let drift_low = abs(off_low - off_early_low)/abs(off_low)
 let cmp_off_settled = (missing eq 0) * (drift_high lt 0.05) * (drift_low lt 0.05)
 
+* switching point of the ramped comparator, from the first high decision after the ramp
+* starts, against the VTH source
+* The edge before it decided low, so the point lies between the inputs at the two edges.
+let ramp_low = 1e99
+let ramp_time = 1e99
+meas tran ramp_low max v(dec_ramp) from=190n to=200n
+meas tran ramp_time when v(dec_ramp)=$half_supply rise=1 td=200n
+let ramp_edge = floor((ramp_time - 45n)/10n)
+let edge_time = 45n + ramp_edge*10n - 0.2n
+let before_time = edge_time - 10n
+let diff_at_edge = 1e99
+let diff_before = 1e99
+let ramp_diff = v(vdet_ramp) - v(vrefd_ramp)
+meas tran diff_at_edge find ramp_diff at=$&edge_time
+meas tran diff_before find ramp_diff at=$&before_time
+let ramp_missing = (ramp_low gt 1e98) + (ramp_time gt 1e98) + (diff_at_edge gt 1e98) + (diff_before gt 1e98)
+let ramp_missing = ramp_missing + (ramp_low gt 0.1*supply_voltage)
+let cmp_meas_missing = cmp_meas_missing + ramp_missing
+let cmp_switch_mv = ((diff_at_edge + diff_before)/2)*1e3
+let cmp_offset_mv = cmp_switch_mv - vth_source*1e3
+
 print cmp_meas_missing dec_high_ok dec_low_ok
 print cmp_delay_ps cmp_rise_delay_ps cmp_fall_delay_ps
 print cmp_power_uw cmp_off_na cmp_off_settled
+print cmp_switch_mv cmp_offset_mv
 shell sh "$ROOT/benches/cpu_time.sh"
 .endc
 .end
