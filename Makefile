@@ -4,7 +4,7 @@ CONFIG := signoff/melora.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all ctrl system bench detector-sweep comparator-offset unit ctrl-test signoff pending test clean
+.PHONY: all ctrl system bench detector-sweep comparator-offset crossings unit ctrl-test signoff pending test clean
 
 all: ctrl
 
@@ -41,6 +41,15 @@ comparator-offset:
 	signoff sim -j 1 benches/blocks/comparator_offset.toml comparator_block --corner tt \
 	    --out build/signoff/offset > build/comparator_offset.txt 2>&1; status=$$?; \
 	    cat build/comparator_offset.txt; exit $$status
+
+# block benches and the transfer and power-down decks at the corner crossings, outside CI
+CROSSINGS := ss_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs,ff_cold
+crossings: ctrl
+	@mkdir -p build
+	signoff sim -j 6 benches/corners/crossings.toml core_block lo_buffer_block comparator_block \
+	    gate_reference_block detector_check_block transfer powerdown --corner $(CROSSINGS) \
+	    --out build/signoff/crossings > build/crossings.txt 2>&1; status=$$?; \
+	    cat build/crossings.txt; exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q tests
