@@ -105,6 +105,14 @@ def test_overshoot_of_known_response():
 
 # whole bench files
 
+def transfer_columns(time, vout, supply):
+    """A transfer record with fixed bias-window nodes."""
+    level = {"vg": 0.40, "footer_drop": 0.030, "servo_tail": 0.12, "footer_amp_tail": 0.11, "vlob": 0.60, "vfg": 0.85}
+    columns = {"time": time, "vout": vout, "servo_err": np.zeros_like(time), "isupply": np.full_like(time, supply)}
+    columns.update({name: np.full_like(time, value) for name, value in level.items()})
+    return columns
+
+
 def test_transfer_finds_compression(tmp_path):
     params = {"tstart": 160e-9, "tlevel": 20e-9, "levels": 15, "abb0": 0.004, "stepdb": 2, "vdd": 1.2}
     time = record(460e-9)
@@ -118,8 +126,7 @@ def test_transfer_finds_compression(tmp_path):
         # output compresses to a hard limit of 0.2 V peak
         out = 0.2 * math.tanh(linear / 0.2)
         vout[mask] = out * np.cos(2 * math.pi * measure.FUSB * time[mask])
-    write(tmp_path, "transfer.dat", {"time": time, "vout": vout, "servo_err": np.zeros_like(time),
-                                     "isupply": np.full_like(time, 0.015)})
+    write(tmp_path, "transfer.dat", transfer_columns(time, vout, 0.015))
     figures = measure.transfer(str(tmp_path), params)
     # output peak twice the source peak EMF: 4 x 4 in power, 12.04 dB
     assert figures["cg_db"] == pytest.approx(12.04, abs=0.05)
@@ -128,14 +135,17 @@ def test_transfer_finds_compression(tmp_path):
     expected = 10 * math.log10((0.2 * math.tanh(0.6125) / math.sqrt(2)) ** 2 / 100 / 1e-3)
     assert expected == pytest.approx(-12.26, abs=0.02)
     assert figures["op1db_dbm"] == pytest.approx(expected, abs=0.2)
+    # bias window: 30 mV footer drop is 20 mV over the least drop; VLOB 0.45 V under VDD - 0.15 V
+    assert figures["footer_margin_mv"] == pytest.approx(20.0)
+    assert figures["vlob_headroom_mv"] == pytest.approx(450.0)
+    assert figures["vfg_headroom_mv"] == pytest.approx(350.0)
 
 
 def test_transfer_without_compression_fails(tmp_path):
     params = {"tstart": 160e-9, "tlevel": 20e-9, "levels": 15, "abb0": 0.004, "stepdb": 2, "vdd": 1.2}
     time = record(460e-9)
     vout = 0.01 * np.cos(2 * math.pi * measure.FUSB * time)
-    write(tmp_path, "transfer.dat", {"time": time, "vout": vout, "servo_err": np.zeros_like(time),
-                                     "isupply": np.zeros_like(time)})
+    write(tmp_path, "transfer.dat", transfer_columns(time, vout, 0.0))
     with pytest.raises(measure.MeasureError):
         measure.transfer(str(tmp_path), params)
 
@@ -179,13 +189,129 @@ def test_return_loss_missing_tone_fails(tmp_path):
         measure.return_loss(str(tmp_path), {"tfit": 400e-9, "itone_min": 1e-5})
 
 
-def test_powerdown_adds_bias_current(tmp_path):
+def powerdown_record(folder, supply, bias, step_overshoot):
     time = record(100e-9, 10e-12)
-    write(tmp_path, "powerdown.dat", {"time": time, "ivdd": np.full_like(time, 1.5e-6), "ibias_current": np.full_like(time, 0.5e-6),
-                                      "gate_err": np.full_like(time, -0.003)})
-    figures = measure.powerdown(str(tmp_path), {"tavg": 50e-9})
+    columns = {"time": time, "ivdd": np.full_like(time, supply), "ibias_current": np.full_like(time, bias),
+               "gate_err": np.full_like(time, -0.003)}
+    for index, block in enumerate(measure.BLOCKS):
+        columns[f"i_{block}"] = np.full_like(time, (index + 1) * 1e-8)
+    write(folder, "powerdown.dat", columns)
+    step_time = record(400e-6, 100e-9)
+    response = np.where(step_time > 100e-6,
+                        second_order_step(np.maximum(step_time - 100e-6, 0), step_overshoot, 2 * math.pi * 30e3), 0.0)
+    write(folder, "powerdown_step.dat", {"time": step_time, "vg": 0.4 + 0.003 * response})
+
+
+def test_powerdown_adds_bias_current(tmp_path):
+    powerdown_record(tmp_path, 1.5e-6, 0.5e-6, 0.5)
+    figures = measure.powerdown(str(tmp_path), {"tavg": 50e-9, "tstep": 100e-6, "step_settle": 300e-6})
     assert figures["ipd_ua"] == pytest.approx(2.0)
     assert figures["held_gate_error_mv"] == pytest.approx(-3.0)
+    assert figures["ipd_gref_ua"] == pytest.approx(0.01)
+    assert figures["ipd_test_ua"] == pytest.approx(0.08)
+    # a damping of 0.5 has 51.8 degrees of margin
+    assert figures["vg_pm_deg"] == pytest.approx(51.8, abs=1.0)
+
+
+def test_powerdown_without_step_record_fails(tmp_path):
+    powerdown_record(tmp_path, 1.5e-6, 0.5e-6, 0.5)
+    os.remove(os.path.join(tmp_path, "powerdown_step.dat"))
+    with pytest.raises(measure.MeasureError):
+        measure.powerdown(str(tmp_path), {"tavg": 50e-9, "tstep": 100e-6, "step_settle": 300e-6})
+
+
+# first power-up
+
+def powerup_record(folder, vg_solved, vt_pair, tau_p, tau_n=40e-6):
+    time = np.concatenate([np.arange(0, 20e-9, 1e-9), np.arange(20e-9, 1.2e-3, 2e-6)])
+    vg = vg_solved * (1 - np.exp(-time / 10e-6))
+    write(folder, "powerup.dat", {"time": time, "vg": vg, "gate_p": vg * (1 - np.exp(-time / tau_p)),
+                                  "gate_n": vg * (1 - np.exp(-time / tau_n))})
+    (folder / "powerup.op").write_text(f"vg_solved {vg_solved} vt_pair {vt_pair}\n")
+
+
+@pytest.mark.parametrize("taus", [(40e-6, 50e-6), (50e-6, 40e-6)])
+def test_powerup_charge_time(tmp_path, taus):
+    # the slower gate is 1 mV from 0.45 V after ln(450) time constants of 50 us, 305 us
+    powerup_record(tmp_path, 0.45, 0.3, *taus)
+    figures = measure.powerup(str(tmp_path), {})
+    assert figures["gate_charge_us"] == pytest.approx(50 * math.log(450 / 1.0), abs=3)
+    assert figures["vg_startup_pct"] < 0.01
+    assert figures["vg_start_us"] == pytest.approx(10 * math.log(100), abs=3)
+
+
+def test_powerup_degenerate_solution_fails(tmp_path):
+    powerup_record(tmp_path, 0.02, 0.3, 40e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.powerup(str(tmp_path), {})
+
+
+def test_powerup_garbled_operating_point_fails(tmp_path):
+    powerup_record(tmp_path, 0.45, 0.3, 40e-6)
+    (tmp_path / "powerup.op").write_text("vg_solved vt_pair 0.3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.powerup(str(tmp_path), {})
+
+
+# whole-circuit checks
+
+def check_record(folder, name, done, passed, pre_high=False):
+    time = record(560e-9, 20e-12)
+    vdd = 1.2
+    columns = {"time": time, "servo_err": np.zeros_like(time),
+               "v(pre)": np.where((time > 100e-9) & pre_high, vdd, 0.0),
+               "v(pass)": np.where(time > 500e-9, vdd * passed, 0.0),
+               "v(done)": np.where(time > 500e-9, vdd * done, 0.0)}
+    if name == "nosignal.dat":
+        columns["det_diff"] = np.full_like(time, 1e-5)
+    else:
+        columns.update({"vout": 0.1 * np.cos(2 * math.pi * measure.FUSB * time) * (time > 80e-9),
+                        "vlob": np.full_like(time, 0.6), "v(pd)": np.zeros_like(time),
+                        "gate_cm": np.where(time > 300e-9, 0.402, 0.400)})
+    write(folder, name, columns)
+
+
+@pytest.mark.parametrize("passed", [0, 1])
+def test_nosignal_reads_the_flag(tmp_path, passed):
+    check_record(tmp_path, "nosignal.dat", 1, passed)
+    figures = measure.nosignal(str(tmp_path), {"vdd": 1.2, "trst": 10e-9})
+    assert figures["check_pass"] == passed
+
+
+def test_nosignal_unfinished_check_fails(tmp_path):
+    check_record(tmp_path, "nosignal.dat", 0, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.nosignal(str(tmp_path), {"vdd": 1.2, "trst": 10e-9})
+
+
+def test_nosignal_first_wake_build_fails(tmp_path):
+    check_record(tmp_path, "nosignal.dat", 1, 0, pre_high=True)
+    with pytest.raises(measure.MeasureError):
+        measure.nosignal(str(tmp_path), {"vdd": 1.2, "trst": 10e-9})
+
+
+def test_system_gain_wake_and_gate_step(tmp_path):
+    check_record(tmp_path, "system.dat", 1, 1)
+    figures = measure.system(str(tmp_path), {"vdd": 1.2, "abb": 0.05, "ten": 80e-9, "trst": 40e-9})
+    # 0.1 V peak out for 0.1 V peak of source EMF: 6.02 dB
+    assert figures["cg_db"] == pytest.approx(6.02, abs=0.05)
+    assert figures["gate_step_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["wake_ns"] <= 20
+    assert figures["check_pass"] == 1
+
+
+# detector load
+
+def test_detector_load_known_ratio(tmp_path):
+    time = record(120e-9)
+    for enable, loss in ((0, 0.05), (1, 0.5)):
+        alone = 0.08 * (np.cos(2 * math.pi * measure.FUSB * time) + np.cos(2 * math.pi * (measure.FUSB - 2 * measure.FBB) * time))
+        write(tmp_path, f"detector_load_{enable}.dat", {"time": time, "va": alone * 10 ** (-loss / 20), "vb": alone,
+                                                         "det_diff": np.full_like(time, 0.01 * enable)})
+    figures = measure.detector_load(str(tmp_path), {})
+    assert figures["load_off_db"] == pytest.approx(0.05, abs=1e-3)
+    assert figures["load_on_db"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["det_diff_on_mv"] == pytest.approx(10.0)
 
 
 # broken input
@@ -213,3 +339,25 @@ def test_command_line_fails_on_missing_data(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "leakage"]) == 1
     assert measure.main(["measure.py", "nobench"]) == 2
+
+
+# stability bench file
+
+def test_stability_reads_each_loop(tmp_path):
+    time = record(410e-9, 10e-12)
+    params = {"tservo": 200e-9, "servo_settle": 130e-9, "tfooter": 340e-9, "footer_settle": 30e-9,
+              "tfeed": 380e-9, "feed_settle": 25e-9}
+
+    def step(at, zeta, frequency):
+        return np.where(time > at, second_order_step(np.maximum(time - at, 0), zeta, 2 * math.pi * frequency), 0.0)
+
+    # servo damping 0.5, footer damping 0.7, feedback damping 0.3
+    write(tmp_path, "stability.dat", {"time": time, "vgate": 0.004 * step(params["tfeed"], 0.3, 300e6),
+                                      "drain_cm": 0.4 - 0.002 * step(params["tservo"], 0.5, 20e6),
+                                      "vg": np.full_like(time, 0.4),
+                                      "vfg": 0.85 + 0.01 * step(params["tfooter"], 0.7, 100e6),
+                                      "servo_err": np.zeros_like(time)})
+    figures = measure.stability(str(tmp_path), params)
+    assert figures["servo_pm_deg"] == pytest.approx(51.8, abs=1.5)
+    assert figures["footer_pm_deg"] == pytest.approx(65.2, abs=1.5)
+    assert figures["feedback_pm_deg"] == pytest.approx(33.3, abs=1.5)
