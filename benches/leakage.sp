@@ -30,6 +30,7 @@ XLC VDD OUTP OUTN lc_load
 RLOAD OUTP OUTN 100
 CATEST ATEST 0 5p
 
+.include "$ROOT/benches/reference_hints.sp"
 .include "$ROOT/benches/sleep_state.sp"
 
 .control

@@ -41,6 +41,7 @@ VTE TEST_EN 0 0
 .include "$ROOT/benches/controller.sp"
 .endif
 
+.include "$ROOT/benches/reference_hints.sp"
 .include "$ROOT/benches/sleep_state.sp"
 
 .control

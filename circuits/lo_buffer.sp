@@ -55,10 +55,10 @@ xsecholdp secondp PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps
 xsecholdn secondn PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * third stage
-xthirdpp thirdp secondp VDD VDD sg13_lv_pmos w=30u l=0.13u ng=6 as=6.45p ad=6.45p ps=37.58u pd=37.58u $ fanout 2.5 into the driver
-xthirdpn thirdp secondp VSS VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=3.06p ad=3.06p ps=18.8u pd=18.8u
-xthirdnp thirdn secondn VDD VDD sg13_lv_pmos w=30u l=0.13u ng=6 as=6.45p ad=6.45p ps=37.58u pd=37.58u
-xthirdnn thirdn secondn VSS VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=3.06p ad=3.06p ps=18.8u pd=18.8u
+xthirdpp thirdp secondp VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8 as=8.6p ad=8.6p ps=50.1u pd=50.1u $ fanout 2.5 into the driver
+xthirdpn thirdp secondp VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.1p ad=4.1p ps=25.1u pd=25.1u
+xthirdnp thirdn secondn VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8 as=8.6p ad=8.6p ps=50.1u pd=50.1u
+xthirdnn thirdn secondn VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.1p ad=4.1p ps=25.1u pd=25.1u
 
 * cross-coupled inverters
 * Both third outputs rest high in power-down, so the shared footer keeps the pair from fighting them.
@@ -69,23 +69,23 @@ xcrossnn thirdp thirdn crossfoot VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p a
 xcrossfoot crossfoot pdb VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ carries both pull-downs
 
 * gate drivers
-* Drive ratio: 24u NMOS and 72u PMOS for the 144u of quad switch gate on each
+* Drive ratio: 32u NMOS and 96u PMOS for the 192u of quad switch gate on each
 * phase. Scale the drivers, the third stage and the coupling capacitors with
 * the switch width.
 * The drivers rest low in power-down, so the coupling capacitors hold no charge
 * and the wake step pushes GP and GN toward VLOB rather than away from it.
-xdrvpp drivep thirdp VDD VDD sg13_lv_pmos w=72u l=0.15u ng=12 as=14.8p ad=14.8p ps=84u pd=84u $ 0.15 um halves the off-current at ff_hot
-xdrvpn drivep thirdp VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6 as=5.4p ad=5.4p ps=32u pd=32u $ 90 ps edges at ss_hot
-xdrvnp driven thirdn VDD VDD sg13_lv_pmos w=72u l=0.15u ng=12 as=14.8p ad=14.8p ps=84u pd=84u
-xdrvnn driven thirdn VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6 as=5.4p ad=5.4p ps=32u pd=32u
+xdrvpp drivep thirdp VDD VDD sg13_lv_pmos w=96u l=0.15u ng=16 as=19.7p ad=19.7p ps=112u pd=112u $ 0.15 um halves the off-current at ff_hot
+xdrvpn drivep thirdp VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=7.2p ad=7.2p ps=42.7u pd=42.7u $ 90 ps edges at ss_hot
+xdrvnp driven thirdn VDD VDD sg13_lv_pmos w=96u l=0.15u ng=16 as=19.7p ad=19.7p ps=112u pd=112u
+xdrvnn driven thirdn VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=7.2p ad=7.2p ps=42.7u pd=42.7u
 
 * gate coupling
 * Bottom plates face the drivers, which keeps their parasitic off the quad gates.
-xccp GP drivep cap_cmim w=58u l=58u $ 5.1 pF, 11 times the quad gate for a ratio above 0.9
-xccn GN driven cap_cmim w=58u l=58u
+xccp GP drivep cap_cmim w=67u l=67u $ 6.8 pF, 11 times the quad gate for a ratio above 0.9
+xccn GN driven cap_cmim w=67u l=67u
 
 * gate bias
-xrbp GP VLOB VSS rppd w=2u l=3.8u b=0 $ 500 ohm, 2.5 ns with the coupling capacitor, well above the servo crossover
+xrbp GP VLOB VSS rppd w=2u l=3.8u b=0 $ 500 ohm, 3.4 ns with the coupling capacitor, well above the servo crossover
 xrbn GN VLOB VSS rppd w=2u l=3.8u b=0
 
 .ends lo_buffer

@@ -81,31 +81,39 @@ XRK2 BBN VG VSS rhigh w=1u l=8.8u b=0
 XBY1 BBP PRE VG VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=10p ad=10p ps=56u pd=56u
 XBY2 BBN PRE VG VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=10p ad=10p ps=56u pd=56u
 
-* switch quad, each switch 6 units of 12u/0.5u, so VLOB stays 0.15 V below VDD at 1.08 V
+* switch quad, each switch 8 units of 12u/0.5u, so VLOB stays 0.15 V below VDD at 1.08 V and 85 C
 XM5_1 OUTP GP DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM5_2 OUTP GP DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM5_3 OUTP GP DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM5_4 OUTP GP DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM5_5 OUTP GP DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM5_6 OUTP GP DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM5_7 OUTP GP DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM5_8 OUTP GP DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM6_1 OUTN GN DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM6_2 OUTN GN DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM6_3 OUTN GN DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM6_4 OUTN GN DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM6_5 OUTN GN DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM6_6 OUTN GN DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM6_7 OUTN GN DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM6_8 OUTN GN DP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM7_1 OUTP GN DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM7_2 OUTP GN DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM7_3 OUTP GN DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM7_4 OUTP GN DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM7_5 OUTP GN DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM7_6 OUTP GN DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM7_7 OUTP GN DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM7_8 OUTP GN DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM8_1 OUTN GP DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM8_2 OUTN GP DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM8_3 OUTN GP DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM8_4 OUTN GP DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM8_5 OUTN GP DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM8_6 OUTN GP DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM8_7 OUTN GP DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
+XM8_8 OUTN GP DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 
 * wire loads, schematic estimate
 CWDP DP VSS 40f

@@ -23,15 +23,15 @@ XMI1_1 XD CM TS VSS sg13_lv_nmos w=100u l=1u ng=20 as=30p ad=25p ps=140u pd=120u
 XMI1_2 XD CM TS VSS sg13_lv_nmos w=100u l=1u ng=20 as=30p ad=25p ps=140u pd=120u
 XMI2_1 X1 VG TS VSS sg13_lv_nmos w=100u l=1u ng=20 as=30p ad=25p ps=140u pd=120u
 XMI2_2 X1 VG TS VSS sg13_lv_nmos w=100u l=1u ng=20 as=30p ad=25p ps=140u pd=120u
-XHL1 HL1 PD VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 as=3p ad=2p ps=14u pd=9u $ 1/8 of XHO, so the mirror sees its drop
+XHL1 HL1 PD VDD VDD sg13_lv_pmos w=15u l=0.5u ng=3 as=4.5p ad=3p ps=21u pd=14u $ 1/8 of XHO, so the mirror sees its drop
 XML1 XD XD HL1 VDD sg13_lv_pmos w=32u l=1u ng=8 as=9.6p ad=8p ps=44u pd=40u
-XHL2 HL2 PD VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 as=3p ad=2p ps=14u pd=9u
+XHL2 HL2 PD VDD VDD sg13_lv_pmos w=15u l=0.5u ng=3 as=4.5p ad=3p ps=21u pd=14u
 XML2 X1 XD HL2 VDD sg13_lv_pmos w=32u l=1u ng=8 as=9.6p ad=8p ps=44u pd=40u $ low density, so XD stays 0.35 V above TS at 1.08 V
 
 * second stage, 550 uA, swings VLOB from 0.15 V to VDD - 0.15 V
 * Nine sinks against eight load widths of three tails: the sinks run 35 percent above the tails because of
 * their larger drain voltage, and this count balances X1 on XD within a few percent.
-XHO HO PD VDD VDD sg13_lv_pmos w=80u l=0.5u ng=16 as=24p ad=16p ps=112u pd=80u $ 15 mV at 550 uA, 26 nA off at 85 C
+XHO HO PD VDD VDD sg13_lv_pmos w=120u l=0.5u ng=24 as=36p ad=24p ps=168u pd=120u $ 10 mV at 550 uA, 40 nA off at 85 C
 XMO VLOB X1 HO VDD sg13_lv_pmos w=256u l=1u ng=64 as=76.8p ad=64p ps=352u pd=320u $ slews the VLOB reservoir at 50 V/us
 XMS1 VLOB VBNL MSS1 VSS sg13_lv_nmos w=53.33u l=0.5u ng=12 as=14p ad=12p ps=70u pd=60u
 XSS1 MSS1 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
@@ -57,9 +57,9 @@ XRZ X1 XZ VSS rppd w=2u l=7.6u b=0 $ 1 kohm, above 1/gm of XMO for a left-half-p
 XCC XZ VLOB cap_cmim w=58u l=58u $ 5 pF: 27 V/us of slew from the tail, crossover under the VLOB pole
 
 * VLOB reservoir
-* The LO drivers start from rest low at wake and push about 5.6 pC through the bias resistors
+* The LO drivers start from rest low at wake and push about 7.5 pC through the bias resistors
 * into VLOB. This capacitor lands that charge near the running VLOB instead of at the supply.
-XCL VLOB VSS cap_cmim w=77u l=77u
+XCL VLOB VSS cap_cmim w=90u l=90u
 
 * power-down clamps
 * X1 rests at VSS with VLOB, behind the header, so that XCC holds its running charge through sleep.

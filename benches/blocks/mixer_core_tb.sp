@@ -33,6 +33,14 @@ XDUT VDD 0 BBP BBN OUTP OUTN GP GN VBP VG VFG PRE DP DN mixer_core
 XLC VDD OUTP OUTN lc_load
 RLOAD OUTP OUTN 100
 
+* gate reference hints, as in the other decks
+* At ss and -40 C the solver can fail from zero and fall back to a transient operating point,
+* which leaves the micro-power reference in its zero-current state or half started. The hints
+* are loose, and the reference's start-up circuit decides the state.
+.nodeset v(vg)=0.4 v(xgref.vref)=0.4 v(xgref.nb)=0.3 v(xgref.kick)=0
+.nodeset v(xgref.pb)={vdd-0.45} v(xgref.drive)={vdd-0.3} v(xgref.mirror)={vdd-0.45}
+.nodeset v(xgref.tail)=0.3
+
 .include "$ROOT/benches/sleep_state.sp"
 
 .control
