@@ -15,11 +15,11 @@ VBBN1 BBNS BBNS2 sin(0 {-atone} 1e6)
 VBBN2 BBNS2 BBNS3 sin(0 {-atone} 10e6)
 VBBN3 BBNS3 0 sin(0 {-atone} 100e6)
 
-* mixer running, detector off; held in power-down for the sleep-state solve
+* mixer woken at 5 ns, detector off; held in power-down for the sleep-state solve
 .if (asleep == 1)
 VPD PD 0 {vdd}
 .else
-VPD PD 0 0
+VPD PD 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 .endif
 VPRE PRE 0 0
 VDE DET_EN 0 0

@@ -16,11 +16,11 @@ VBBN BBNS 0 pwl(0 0 {tfeed} 0 {tfeed+100p} {-vstep})
 ICM 0 XDUT.XSERVO.CM pwl(0 0 {tservo} 0 {tservo+100p} {icm_step})
 IREP 0 XDUT.XBIAS.VRD pwl(0 0 {tfooter} 0 {tfooter+100p} {irep_step})
 
-* mixer running, detector off; held in power-down for the sleep-state solve
+* mixer woken at 5 ns, detector off; held in power-down for the sleep-state solve
 .if (asleep == 1)
 VPD PD 0 {vdd}
 .else
-VPD PD 0 0
+VPD PD 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 .endif
 VPRE PRE 0 0
 VDE DET_EN 0 0

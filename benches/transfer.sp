@@ -12,11 +12,11 @@ VDD VDD 0 {vdd}
 BBBP BBPS 0 V = {abb0}*pow(10, {stepdb}/20*max(0, floor((time-{tstart})/{tlevel})))*sin(2*pi*{fbb}*time)
 BBBN BBNS 0 V = -{abb0}*pow(10, {stepdb}/20*max(0, floor((time-{tstart})/{tlevel})))*sin(2*pi*{fbb}*time)
 
-* mixer running, detector off; held in power-down for the sleep-state solve
+* mixer woken at 5 ns, detector off; held in power-down for the sleep-state solve
 .if (asleep == 1)
 VPD PD 0 {vdd}
 .else
-VPD PD 0 0
+VPD PD 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 .endif
 VPRE PRE 0 0
 VDE DET_EN 0 0

@@ -43,12 +43,12 @@ xholdp firstp pdb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.
 xholdn firstn pdb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * second stage
-xsecheadp secondtopp PD VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u $ stacks the off pull-up, also trims the duty
-xsecpp secondp firstp secondtopp VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u $ half the first stage, light load on it
-xsecpn secondp firstp VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsecheadn secondtopn PD VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u
-xsecnp secondn firstn secondtopn VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
-xsecnn secondn firstn VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsecheadp secondtopp PD VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8 as=8.35p ad=8.35p ps=48.34u pd=48.34u $ stacks the off pull-up, also trims the duty
+xsecpp secondp firstp secondtopp VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u $ as the first stage, fanout 2.8 into the third
+xsecpn secondp firstp VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
+xsecheadn secondtopn PD VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8 as=8.35p ad=8.35p ps=48.34u pd=48.34u
+xsecnp secondn firstn secondtopn VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u
+xsecnn secondn firstn VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
 
 * second output holds
 xsecholdp secondp PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds against leakage only
@@ -62,11 +62,11 @@ xthirdnn thirdn secondn VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.1p ad=4.1p 
 
 * cross-coupled inverters
 * Both third outputs rest high in power-down, so the shared footer keeps the pair from fighting them.
-xcrosspp thirdn thirdp VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ a quarter of the third stage, too weak to latch
-xcrosspn thirdn thirdp crossfoot VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xcrossnp thirdp thirdn VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xcrossnn thirdp thirdn crossfoot VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xcrossfoot crossfoot pdb VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ carries both pull-downs
+xcrosspp thirdn thirdp VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u $ a quarter of the third stage, too weak to latch
+xcrosspn thirdn thirdp crossfoot VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcrossnp thirdp thirdn VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
+xcrossnn thirdp thirdn crossfoot VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcrossfoot crossfoot pdb VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ carries both pull-downs
 
 * gate drivers
 * Drive ratio: 32u NMOS and 96u PMOS for the 192u of quad switch gate on each

@@ -35,6 +35,10 @@ x1 drain gate source 0 sg13_lv_nmos w=12u l=0.5u ng=2 as=3.18p ad=3.18p ps=19.06
 x2 drain gate source 0 sg13_lv_nmos w=12u l=0.5u ng=2 as=3.18p ad=3.18p ps=19.06u pd=19.06u
 x3 drain gate source 0 sg13_lv_nmos w=12u l=0.5u ng=2 as=3.18p ad=3.18p ps=19.06u pd=19.06u
 x4 drain gate source 0 sg13_lv_nmos w=12u l=0.5u ng=2 as=3.18p ad=3.18p ps=19.06u pd=19.06u
+x5 drain gate source 0 sg13_lv_nmos w=12u l=0.5u ng=2 as=3.18p ad=3.18p ps=19.06u pd=19.06u
+x6 drain gate source 0 sg13_lv_nmos w=12u l=0.5u ng=2 as=3.18p ad=3.18p ps=19.06u pd=19.06u
+x7 drain gate source 0 sg13_lv_nmos w=12u l=0.5u ng=2 as=3.18p ad=3.18p ps=19.06u pd=19.06u
+x8 drain gate source 0 sg13_lv_nmos w=12u l=0.5u ng=2 as=3.18p ad=3.18p ps=19.06u pd=19.06u
 .ends quad_switch
 xswitch5 quad_drain gp quad_source quad_switch
 xswitch8 quad_drain gp quad_source quad_switch

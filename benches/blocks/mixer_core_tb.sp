@@ -13,11 +13,11 @@ VDD VDD 0 {vdd}
 VBBP BBPS 0 sin(0 {abb} {fbb})
 VBBN BBNS 0 sin(0 {-abb} {fbb})
 
-* core and the blocks around it, awake; held in power-down for the sleep-state solve
+* core and the blocks around it, woken at 5 ns; held in power-down for the sleep-state solve
 .if (asleep == 1)
 VPD PD 0 {vdd}
 .else
-VPD PD 0 0
+VPD PD 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 .endif
 VPRE PRE 0 0
 .include "$ROOT/circuits/gate_reference.sp"
