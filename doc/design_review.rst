@@ -2,10 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had no part
-in it. Each finding below is a case worked through the plan that failed.
-A second review of the plan added cases R1 to R5. The last column names the
-bench or run of this project that covers the case, or says plainly that it
-is not built yet.
+in it, and again after the first cut, when the power-down scheme changed.
+Each finding below is a case worked through the plan that failed. The last
+column names the bench, row or run of this project that covers the case, or
+says plainly what is not built yet. Rows are those of signoff/melora.toml.
 
 Findings of the first review
 ----------------------------
@@ -25,7 +25,7 @@ Findings of the first review
        draws are counted, 28 to 30 dB against 30 dB.
      - serious
      - Pair of 16 units of 100u/0.5u per side (800 um2), bleeders of 8
-       units, switches of 6 units of 12u/0.5u each, no m=. The budget with
+       units, switches of 8 units of 12u/0.5u each, no m=. The budget with
        every term is in the design notes.
      - leakage bench, 30 samples at tt (row lo_leakage). Common-centroid
        layout is not drawn yet.
@@ -35,22 +35,24 @@ Findings of the first review
      - serious
      - The input inverters lose their supply, their inputs are clamped and
        their feedback resistors opened in power-down (lo_buffer).
-     - powerdown bench at every corner (row powerdown_current).
+     - powerdown bench at every corner (row powerdown_current), which
+       prints the current of each block.
    * - 3
      - ff_hot, PD high: held pair gates keep M1/M2 on, DP/DN sit at 0 V and
        the switches leak 1 to 3 uA.
      - serious
-     - Shared short-channel footer under M1/M2, open in power-down, copied
-       at 1/240 in both replicas of the bias block.
-     - powerdown bench at ff_hot.
+     - Shared short-channel footer under M1/M2 whose gate VFG is pulled to
+       VSS in power-down, so DP/DN stay at VG and the switches see negative
+       gate drive.
+     - powerdown bench at ff_hot, ipd_core_ua.
    * - 4
      - ff_hot, 10 ms of sleep: a series switch in the feedback path leaks
        from the 100 nF capacitor and recovery takes 15 to 35 us.
      - serious
-     - RF stays connected with no switch. A 100 kohm keeper holds the gates
-       at VKEEP, the voltage of an M1 replica fed by IBIAS.
-     - system bench, which wakes from the solved sleep state; powerdown
-       prints held_gate_error_mv.
+     - RF stays connected with no switch. 12 kohm keepers hold the gates at
+       VG, the output of the always-on gate reference, in every mode.
+     - system bench, which wakes from the solved sleep state and prints
+       gate_step_mv; powerdown prints held_gate_error_mv.
    * - 5
      - ss_cold: the feedback-path switch reaches hundreds of ohms and the
        return loss falls to about 4 dB.
@@ -63,43 +65,43 @@ Findings of the first review
        before the servo settles.
      - serious
      - Stability from step responses of the running circuit. Every LO deck
-       opens its window only when the mean servo error over the preceding
-       window is below 2 mV, and fails otherwise.
+       starts from the solved sleep state and wakes at 5 ns, so no
+       operating point is solved with a static LO, and opens its window
+       only when the mean servo error is below 2 mV.
      - stability bench; the guard in benches/measure.py.
    * - 7
      - ss_cold: 100 ns of simulation after release against a 200 ns limit,
        from a sleep state that was not settled.
      - serious
      - Wake-up is taken in the whole-circuit run from the solved sleep
-       state, 480 ns after the release, with the final gain from the last
-       40 ns.
-     - system bench, wake_ns at every corner.
+       state, 480 ns after the release, against the gain of the last 40 ns.
+     - system bench, wake_ns at every corner (row wakeup).
    * - 8
      - The LO buffer takes 10 to 12 mW, near 27 mW in total.
      - serious
-     - Buffer sized from the chosen gate capacitance, supply power of the
-       whole mixer printed by the transfer bench.
-     - transfer bench, supply_mw at tt.
+     - Buffer sized from the chosen gate capacitance. The supply power of
+       the whole mixer is printed by the transfer bench.
+     - transfer bench, supply_mw at tt (row supply_power).
    * - 9
      - The decks add up to 1 to 2 hours on 8 cores.
      - serious
-     - Benches merged as planned, each deck prints cpu_s.
-     - CPU time of each deck in the README.
+     - Benches merged as planned, shared stimulus, each deck prints cpu_s,
+       and the decks open their windows soon after the servo settles.
+     - CPU time of each bench in the README.
    * - 10
      - ss_cold: with a short-channel pair VLOB must exceed the supply.
      - serious
-     - Long-channel pair (drain near 0.38 V at tt), switches 0.5 um long,
-       MIM coupling into the quad gates.
-     - system bench prints vlob_v at every corner.
+     - Long-channel pair (drain near 0.4 V), switches 0.5 um long, MIM
+       coupling into the quad gates.
+     - transfer bench prints vlob_v and vlob_headroom_mv at every corner.
    * - 11
      - The detector threshold moves 225 mV over temperature against a 5 to
        15 mV step, and the 100 MHz beat is sampled at one phase.
      - serious
      - The comparator decides on VDET - VREFD against VTH with two input
-       pairs, placed in a static preamplifier ahead of the latch; the
-       detector filter is 1 pF on 50 kohm.
-     - system bench, check_pass at every corner. The case with the
-       baseband off is not built yet.
+       pairs, and the detector filters the beat.
+     - system bench, check_pass at every corner (row detector_check), and
+       the no-signal bench (row check_no_signal).
    * - 12
      - A check pulsed with enable samples during wake-up; test mode raised
        TEST_EN without DET_EN.
@@ -113,55 +115,69 @@ Findings of the first review
      - Aimed at 5 dB at tt.
      - transfer bench, cg_db at ss_hot.
 
-Cases of the second review
---------------------------
+Findings of the second review
+-----------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 12 28 26
+   :widths: 4 26 8 30 32
 
    * - #
      - Failing case
-     - Status
+     - Severity
      - Fix as built
      - Covered by
-   * - R1
-     - A long sleep leaves the input capacitors at the keeper's voltage,
-       leakage included, which a bench that presets them at the input
-       common mode never shows.
-     - fixed
-     - The system bench first solves the settled sleep state (PD held
-       high) and starts the capacitors at the gate voltages found there
-       (sleep_gate_v). The gain after wake can be read against the
-       settled running gain of the transfer bench at the same corner.
-     - system bench; powerdown prints held_gate_error_mv.
-   * - R2
-     - At first power-up the input capacitors start at 0 V and need about
-       13 us to charge, long after ready.
-     - not built yet
-     - None yet. A minimum wait after the first enable, or a longer first
-       wake count, and a deck that starts from discharged capacitors are
-       listed as pending.
-     - pending item first-powerup.
-   * - R3
-     - An IBIAS step also moves the bleeders, so the servo supplies only a
-       quarter of the drain step and the second-order relation overstates
-       the phase margin.
-     - fixed
-     - The stability bench injects a current step into VREF alone; the
-       bleeder bias is untouched.
-     - stability bench, servo_pm_deg.
-   * - R4
-     - No bench measures gain or LO leakage on the extracted core.
-     - not built yet
-     - The core is not drawn yet. Its analog configuration and the
-       extracted transfer and leakage runs come with the layout.
-     - pending items layout and mixer_core-analog.
-   * - R5
-     - IBIAS keeps 50 uA flowing in power-down, which a row of supply
-       current alone does not count.
-     - still open
-     - The powerdown bench adds the IBIAS current to ipd_ua, so the row
-       reads about 50 uA and stays unmet. A sub-microamp keeper reference
-       in power-down is not built yet.
-     - powerdown bench, ipd_ua and ipd_ibias_ua.
+   * - 14
+     - ss_hot, 1.08 V: the VG window is empty, because the servo's PMOS
+       input with DP = VG leaves its tail 0.09 to 0.14 V and VLOB near the
+       supply.
+     - serious
+     - The servo and the footer amplifier take NMOS input pairs, whose tail
+       headroom follows the pair's own threshold. Switches widened to 8
+       units with the LO drivers scaled. VG comes from a reference whose
+       diode is made of 0.5u units of the pair's length.
+     - transfer bench at every corner prints vg_v, footer_drop_mv,
+       footer_margin_mv, servo_tail_mv, footer_amp_tail_mv, vlob_v,
+       vlob_headroom_mv and vfg_headroom_mv.
+   * - 15
+     - First enable after power-up: a micro-power buffer cannot charge
+       2 x 100 nF in the keeper count.
+     - serious
+     - First-wake period after reset, pd and pre high. PRE bypasses the
+       keepers with 40u switches and raises the gate reference's drive.
+     - powerup bench at every corner (row first_wake_charge against the
+       product count of 100000 clocks); controller tests of the first-wake
+       period.
+   * - 16
+     - A first-wake count of milliseconds makes the whole-circuit deck
+       unrunnable.
+     - serious
+     - The count is a module parameter. The d_cosim build sets it to zero
+       and the system deck says why; the product value is tested in
+       Icarus.
+     - system and nosignal benches, which fail if pre rises after reset;
+       tests/ctrl at the product value.
+   * - 17
+     - A step at VG moves two loops and the keeper network at once, and the
+       new loops had no rows.
+     - serious
+     - The servo is stepped through its drain common-mode sense node, the
+       footer loop through the replica drain, the gate reference alone
+       with the core asleep, and the reference starts from a supply ramp.
+     - rows servo_stability, footer_stability, gate_reference_stability
+       and gate_reference_startup at every corner.
+   * - 18
+     - The detector check passes a part about 9 dB below nominal, and no
+       deck runs the check with the baseband off.
+     - serious
+     - Detector rebuilt with a Schottky across the outputs and a reference
+       that sees the same common mode. VTH chosen from the flip level at
+       each corner and the comparator's 30-sample offset run.
+     - nosignal bench (row check_no_signal); make detector-sweep and make
+       comparator-offset, recorded in the design notes.
+   * - 19
+     - make system CORNER=tt exits 1 on a fresh clone, because
+       servo_error_mv was printed with its sign.
+     - serious
+     - The system bench prints the error's magnitude.
+     - make system in CI's clean clone.

@@ -40,6 +40,7 @@ RLOAD OUTP OUTN 100
 .nodeset v(vg)=0.4 v(xgref.vref)=0.4 v(xgref.nb)=0.3 v(xgref.kick)=0
 .nodeset v(xgref.pb)={vdd-0.45} v(xgref.drive)={vdd-0.3} v(xgref.mirror)={vdd-0.45}
 .nodeset v(xgref.tail)=0.3
+.nodeset v(bbp)=0.4 v(bbn)=0.4 v(dp)=0.4 v(dn)=0.4 v(xdut.src)=0.35
 
 .include "$ROOT/benches/sleep_state.sp"
 
