@@ -4,6 +4,11 @@
 .ic v(BBP)={vgp} v(BBN)={vgn}
 
 .control
+* lengthen the fallback of a failed operating point
+* Where Newton fails, ngspice falls back to a short pseudo-transient that stops before the
+* micro-power gate reference has started at ss and -40 C. 100 us covers its start.
+optran 0 0 0 10n 100u 0
+
 * solve the sleep state for the input coupling capacitors
 alterparam asleep=1
 reset
