@@ -3,7 +3,6 @@ Melora LO leakage, one mismatch sample
 .param flo=2.4e9 alo=0.3 fbb=50e6
 .param pout_dbm=-15 cg_nominal_db=4.5
 .param abb={sqrt(4*100*1e-3*pow(10,(pout_dbm-cg_nominal_db)/10))*sqrt(2)/2}
-.param asleep=0 vgp=0 vgn=0
 .option method=gear
 
 VDD VDD 0 {vdd}
@@ -13,12 +12,8 @@ VDD VDD 0 {vdd}
 VBBP BBPS 0 sin(0 {abb} {fbb})
 VBBN BBNS 0 sin(0 {-abb} {fbb})
 
-* mixer woken at 5 ns, detector off; held in power-down for the sleep-state solve
-.if (asleep == 1)
-VPD PD 0 {vdd}
-.else
+* mixer in power-down at the start and woken at 5 ns, detector off
 VPD PD 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
-.endif
 VPRE PRE 0 0
 VDE DET_EN 0 0
 VTE TEST_EN 0 0
@@ -31,7 +26,6 @@ RLOAD OUTP OUTN 100
 CATEST ATEST 0 5p
 
 .include "$ROOT/benches/reference_hints.sp"
-.include "$ROOT/benches/sleep_state.sp"
 
 .control
 * run awake

@@ -1,13 +1,18 @@
 Melora detector check with the baseband off
 * timing and levels
 .param flo=2.4e9 alo=0.3
-.param trst=10n ten=20n tcheck=20n tstop=500n
+.param tramp=20n trst=30n ten=40n tcheck=40n tstop=520n
 .param tclk=10n tedge=100p vth=6m
 .param asleep=0 vgp=0 vgn=0
 .option method=gear
 
-* supply held; the check is requested with enable and waits for ready
+* supply held during the sleep-state solve, ramped in the run
+* The check is requested with enable and waits for ready.
+.if (asleep == 1)
 VDD VDD 0 {vdd}
+.else
+VDD VDD 0 pwl(0 0 {tramp} {vdd})
+.endif
 .include "$ROOT/benches/stimulus.sp"
 
 * baseband source at rest
@@ -44,7 +49,7 @@ VTE TEST_EN 0 0
 * run from reset
 save v(xdut.dp) v(xdut.dn) v(xdut.vg) v(pd) v(pre) v(pass) v(done) v(xdut.vdet) v(xdut.vrefd)
 * The detector needs only its mean level, so the step is twice that of the gain decks.
-tran 20p 500n 0 20p
+tran 20p 520n 0 20p
 linearize v(xdut.dp) v(xdut.dn) v(xdut.vg) v(pd) v(pre) v(pass) v(done) v(xdut.vdet) v(xdut.vrefd)
 let servo_err = (v(xdut.dp) + v(xdut.dn)) / 2 - v(xdut.vg)
 let det_diff = v(xdut.vdet) - v(xdut.vrefd)

@@ -2,7 +2,6 @@ Melora power-down current, LO running, and the gate reference step
 * power-down current with the LO running, then a step into the gate reference with the LO stopped
 .param flo=2.4e9 alo=0.3 tpd=100n
 .param iref_step=0 tstep=100u
-.param asleep=1 vgp=0 vgn=0
 .option method=gear
 
 VDD VDD 0 {vdd}
@@ -75,7 +74,6 @@ CWVDET VDET VSS 20f
 .nodeset v(xgref.tail)=0.3
 .nodeset v(bbp)=0.4 v(bbn)=0.4 v(dp)=0.4 v(dn)=0.4 v(xcore.src)=0.35
 
-.include "$ROOT/benches/sleep_state.sp"
 
 .control
 * current in power-down with the LO running

@@ -1,7 +1,6 @@
 Melora baseband return loss, LO running
 * three differential tones, fitted over 0.4 us
 .param flo=2.4e9 alo=0.3 atone=0.005
-.param asleep=0 vgp=0 vgn=0
 .option method=gear
 
 VDD VDD 0 {vdd}
@@ -15,12 +14,8 @@ VBBN1 BBNS BBNS2 sin(0 {-atone} 1e6)
 VBBN2 BBNS2 BBNS3 sin(0 {-atone} 10e6)
 VBBN3 BBNS3 0 sin(0 {-atone} 100e6)
 
-* mixer woken at 5 ns, detector off; held in power-down for the sleep-state solve
-.if (asleep == 1)
-VPD PD 0 {vdd}
-.else
+* mixer in power-down at the start and woken at 5 ns, detector off
 VPD PD 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
-.endif
 VPRE PRE 0 0
 VDE DET_EN 0 0
 VTE TEST_EN 0 0
@@ -33,7 +28,6 @@ RLOAD OUTP OUTN 100
 CATEST ATEST 0 5p
 
 .include "$ROOT/benches/reference_hints.sp"
-.include "$ROOT/benches/sleep_state.sp"
 
 .control
 * run awake

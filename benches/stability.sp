@@ -2,7 +2,6 @@ Melora loop stability from step responses, LO running
 * servo: current into its drain common-mode sense; footer loop: current into the replica drain;
 * feedback: differential step at the baseband source
 .param flo=2.4e9 alo=0.3 icm_step=2u tservo=200n irep_step=2u tfooter=340n vstep=0.002 tfeed=380n
-.param asleep=0 vgp=0 vgn=0
 .option method=gear
 
 VDD VDD 0 {vdd}
@@ -16,12 +15,8 @@ VBBN BBNS 0 pwl(0 0 {tfeed} 0 {tfeed+100p} {-vstep})
 ICM 0 XDUT.XSERVO.CM pwl(0 0 {tservo} 0 {tservo+100p} {icm_step})
 IREP 0 XDUT.XBIAS.VRD pwl(0 0 {tfooter} 0 {tfooter+100p} {irep_step})
 
-* mixer woken at 5 ns, detector off; held in power-down for the sleep-state solve
-.if (asleep == 1)
-VPD PD 0 {vdd}
-.else
+* mixer in power-down at the start and woken at 5 ns, detector off
 VPD PD 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
-.endif
 VPRE PRE 0 0
 VDE DET_EN 0 0
 VTE TEST_EN 0 0
@@ -34,7 +29,6 @@ RLOAD OUTP OUTN 100
 CATEST ATEST 0 5p
 
 .include "$ROOT/benches/reference_hints.sp"
-.include "$ROOT/benches/sleep_state.sp"
 
 .control
 * run awake

@@ -2,7 +2,6 @@ Melora transfer: gain, supply power and compression
 * levels: 15 steps of 2 dB, each 20 ns, from about 20 dB below compression
 .param flo=2.4e9 alo=0.3 fbb=50e6
 .param abb0=0.012 stepdb=2 tlevel=20n tstart=200n tstop=500n
-.param asleep=0 vgp=0 vgn=0
 .option method=gear
 
 VDD VDD 0 {vdd}
@@ -12,12 +11,8 @@ VDD VDD 0 {vdd}
 BBBP BBPS 0 V = {abb0}*pow(10, {stepdb}/20*max(0, floor((time-{tstart})/{tlevel})))*sin(2*pi*{fbb}*time)
 BBBN BBNS 0 V = -{abb0}*pow(10, {stepdb}/20*max(0, floor((time-{tstart})/{tlevel})))*sin(2*pi*{fbb}*time)
 
-* mixer woken at 5 ns, detector off; held in power-down for the sleep-state solve
-.if (asleep == 1)
-VPD PD 0 {vdd}
-.else
+* mixer in power-down at the start and woken at 5 ns, detector off
 VPD PD 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
-.endif
 VPRE PRE 0 0
 VDE DET_EN 0 0
 VTE TEST_EN 0 0
@@ -30,7 +25,6 @@ RLOAD OUTP OUTN 100
 CATEST ATEST 0 5p
 
 .include "$ROOT/benches/reference_hints.sp"
-.include "$ROOT/benches/sleep_state.sp"
 
 .control
 * run awake

@@ -1,8 +1,181 @@
 Design notes
 ============
 
-These notes record how the first cut was sized, each design failure met
-while building it with its cause and fix, and the LO leakage budget. Every
+These notes record how the mixer is biased, each design failure met while
+building it with its cause and fix, and the LO leakage budget. Figures named
+``signoff sim`` come from ``signoff sim signoff/melora.toml BENCH --corner
+CORNER`` on the schematic during this change; the README names the CI run
+whose figures it tables.
+
+Operating point
+---------------
+
+The pair M1/M2 is 16 units of 100u/0.5u per side on a shared footer of ten
+60u/0.13u devices. Its gates and, through RF, its drains sit at VG, the
+output of the always-on gate reference. The footer loop sets the current: a
+replica of three 5u fingers of M1 (1/106.7 of a side), diode-connected as the
+pair is through RF, sits on a replica of the footer and takes 56 uA from the
+IBIAS mirror. The footer amplifier drives the common footer gate VFG until
+the replica's drain equals VG, so each side of the pair carries 6 mA. The
+bleeders take 3 mA a side from VBP, which a 200 uA branch sets, and the quad
+servo moves VLOB until the drain common mode equals VG, which leaves the quad
+the other 3 mA.
+
+VG is VGS of a diode of four series 0.5u/0.5u units at about 20 nA plus a
+drop of about 150 mV across a resistor, both fed from a weak-inversion beta
+multiplier whose resistor is part rhigh and part rppd. It follows VGS of a
+pair unit at its own current to within 25 to 42 mV at the four corners
+(gate reference block bench), which is the footer's drop. A 20 pF capacitor
+on VG holds it while the amplifiers' input pairs switch on at wake.
+
+The window that VG must stay in is printed by the transfer bench at every
+corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - VG (V)
+     - 0.396
+     - see below
+     - 0.426
+     - 0.331
+   * - footer drop (mV), at least 10
+     - 27.1
+     - see below
+     - 41.2
+     - 25.9
+   * - servo tail (mV)
+     - 131
+     - see below
+     - 148
+     - 143
+   * - footer amplifier tail (mV)
+     - 121
+     - see below
+     - 137
+     - 130
+   * - VLOB headroom below VDD - 0.15 V (mV)
+     - 508
+     - see below
+     - 165
+     - 794
+   * - VFG headroom below VDD (mV)
+     - 368
+     - see below
+     - 315
+     - 461
+
+Both amplifiers take NMOS input pairs, 200u/1u in the servo and 100u/1u in
+the footer amplifier, so that their tails keep 0.12 to 0.15 V at every corner:
+the pairs' own thresholds follow the pair's, and VG with them. Their tails run
+on VBNL, a bias at a quarter of the IBIAS density, so that 80 mV saturates
+them.
+
+NMOS devices of this kit have a low intrinsic gain (gm/gds of 21 at 0.5 um and
+54 at 8 um, against 54 to 306 for PMOS, operating points at 25 uA and tt), so
+the second stages' sink counts are chosen against the larger drain voltage of
+the sinks: the servo's offset stays within 1.3 mV and the footer amplifier's
+within 1.4 mV over VLOB from 0.45 to 0.75 V at the four corners (scratch
+operating points with the servo loop closed through an ideal stand-in of the
+quad).
+
+Power-down and wake-up
+----------------------
+
+In power-down the IBIAS branch opens at the source of its diode, so the
+bench's PMOS mirror stops and the pin takes leakage only. VFG, VBNL and VLOB
+go to VSS, VBP to VDD, and the servo's X1 rests at VSS behind a header, so
+that its Miller capacitor holds the charge it has when running. The gate
+reference stays on and holds the pair gates through the keepers. At ff_hot
+the supply and IBIAS pin together draw 1.86 uA, of which the gate reference
+draws 0.97 uA including the 0.5 uA of footer leakage that reaches it through
+the keepers, and the LO buffer 0.57 uA (signoff sim of powerdown at ff_hot).
+
+Wake-up follows an order. The loop biases come from a light PMOS copy (N3)
+of the bleeder gate, so the footer loop is up in about 20 ns. The bleeder
+branch passes a switch on VFG, so the bleeders turn on only with the footer.
+The LO drivers start from rest low and push their coupling charge into VLOB,
+and a 12 pF capacitor on VLOB lands it near the running VLOB. The gain is
+within 1 dB of its final value 40 to 70 ns after the release at every corner
+(signoff sim of system).
+
+Leakage in power-down
+---------------------
+
+Long-channel devices leak more than short ones only for NMOS in this kit.
+At ff_hot with zero gate drive, NMOS leaks 1.9 nA/um at 0.13 um and
+13 nA/um at 0.5 um, while PMOS leaks 4.3 nA/um at 0.13 um and 0.33 nA/um
+at 0.5 um (scratch operating points of single devices). Every path from
+VDD to VSS in power-down therefore passes an off 0.13 um NMOS or a PMOS
+with its gate at VDD.
+
+Design failures
+---------------
+
+
+   * - Servo and footer amplifier errors of 4 to 14 mV at the first
+       operating points, and 35 percent more sink current than load current
+       in the servo.
+     - NMOS devices of this kit have a gm/gds of 21 to 54, so the pairs gave
+       a first-stage gain near 30, and the sinks, at a larger drain voltage
+       than their reference, carried more than their ratio.
+     - Longer pairs, sink counts chosen for the sinks' own drain voltage,
+       low-density tail bias VBNL, headers matched in the servo's mirror.
+   * - Servo tails in triode with 0.15 V across them.
+     - The tails ran at the IBIAS diode's density.
+     - VBNL, a 53u diode at 50 uA, for every tail and sink.
+   * - Drains at 0.98 V for 60 ns after the release, and the coupling
+       capacitors charged through RF (wake probe at tt).
+     - The bleeders and the quad turned on before the footer, whose loop
+       waited on biases taken from the heavily loaded VBP.
+     - Loop biases from a light copy N3, bleeder branch switched by VFG,
+       VBP branch raised to 200 uA.
+   * - VLOB kicked to 1 V at the release, and the servo's X1 above VDD.
+     - The LO drivers start from rest low and push about 7.5 pC through the
+       bias resistors into VLOB, which the Miller capacitor passed to X1.
+     - 12 pF on VLOB, and X1 resting at VSS behind a header in power-down,
+       so that the Miller capacitor keeps its running charge.
+   * - VG moved by 50 mV at the release.
+     - The input pairs of the servo and the footer amplifier switch on and
+       draw charge from a micro-power node.
+     - 20 pF on VG inside the gate reference.
+   * - A servo with 6 pF of Miller capacitance settled no faster and had
+       38 degrees of phase margin (stability at tt).
+     - The crossover rose into the VLOB and sense poles.
+     - 5 pF with a second stage of 550 uA and three tails, 58 to 60 degrees.
+   * - VLOB at 0.94 V and the servo out of range at ss_hot.
+     - The second LO stage, a 10u PMOS behind a header, could not drive the
+       third stage, so the drivers swung 0 to 0.46 V.
+     - Second stage doubled, switches 8 units with the drivers scaled.
+       VLOB 0.77 V at ss_hot.
+   * - The sleep state solved with the gates at 7 mV at ss_cold.
+     - Newton failed, and the short pseudo-transient fallback stopped before
+       the gate reference had started, with the 100 nF capacitors pulling
+       the gates.
+     - Operating point hints for the reference and the input nodes, a
+       100 us fallback, and every LO deck woken from the solved sleep state
+       at 5 ns. The sleep solve stops the deck when the gates are below
+       0.2 V.
+   * - The detector rectified the output common mode as signal, and its
+       antenna diodes hardly rectified.
+     - 440 mV of common mode at 4.8 GHz on the outputs; the dpantenna
+       diodes are series-resistance limited above 1.1 GHz.
+     - A Schottky across OUTP and OUTN, a reference that sees only the
+       common mode, dummies against the substrate capacitance.
+   * - Gate reference failures while it was designed: VG spread over 100 mV
+       with an rhigh-only multiplier, narrow diodes tracked badly, the
+       start-up stuck half on, and the zero-current state at ss and -40 C.
+     - rhigh falls 25 percent from -40 to 85 C; narrow devices move
+       differently over process; a weak pull-up lost to its pull-down.
+     - Diode of 0.5u units, part of R1 in rppd, an always-on start-up stack
+       with two pull-down units.
+
+LO leakage budget. Every
 figure names the run that made it; runs named ``signoff sim`` were made with
 ``signoff sim signoff/melora.toml BENCH --corner CORNER`` on the schematic.
 
@@ -167,5 +340,7 @@ and bleeders. The switch term, from threshold offsets of 1.6 mV per 6 um2
 unit (0.65 mV per six-unit switch), acts through the commutation and is
 not written as a hand figure here. The leakage bench with 30 samples at tt
 is the measure of the whole sum: the worst sample gives 36.7 dB and the
-best 60.2 dB at -15 dBm output (CI run on a clean clone of commit
-68850f5).
+best 60.2 dB at -15 dBm output in the first cut (CI run on a clean clone
+of commit 68850f5). The switches have since grown to 8 units, which lowers the
+switch term, and the core block bench reads 74 dB at tt without mismatch
+(signoff sim of core_block at tt).

@@ -3,7 +3,6 @@ Melora core block bench
 .param flo=2.4e9 alo=0.3 fbb=50e6
 .param pout_dbm=-15 cg_nominal_db=4.5
 .param abb={sqrt(4*100*1e-3*pow(10,(pout_dbm-cg_nominal_db)/10))*sqrt(2)/2}
-.param asleep=0 vgp=0 vgn=0
 .option method=gear
 
 VDD VDD 0 {vdd}
@@ -13,12 +12,8 @@ VDD VDD 0 {vdd}
 VBBP BBPS 0 sin(0 {abb} {fbb})
 VBBN BBNS 0 sin(0 {-abb} {fbb})
 
-* core and the blocks around it, woken at 5 ns; held in power-down for the sleep-state solve
-.if (asleep == 1)
-VPD PD 0 {vdd}
-.else
+* core and the blocks around it, in power-down at the start and woken at 5 ns
 VPD PD 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
-.endif
 VPRE PRE 0 0
 .include "$ROOT/circuits/gate_reference.sp"
 .include "$ROOT/circuits/bias.sp"
@@ -42,7 +37,6 @@ RLOAD OUTP OUTN 100
 .nodeset v(xgref.tail)=0.3
 .nodeset v(bbp)=0.4 v(bbn)=0.4 v(dp)=0.4 v(dn)=0.4 v(xdut.src)=0.35
 
-.include "$ROOT/benches/sleep_state.sp"
 
 .control
 * run awake
