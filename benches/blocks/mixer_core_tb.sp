@@ -41,7 +41,7 @@ RLOAD OUTP OUTN 100
 .control
 * run awake
 save v(outp) v(outn) v(dp) v(dn) v(vg)
-tran 10p 160n 0 10p
+tran 10p 200n 0 10p
 linearize v(outp) v(outn) v(dp) v(dn) v(vg)
 let vout = v(outp) - v(outn)
 let servo_err = (v(dp) + v(dn)) / 2 - v(vg)
