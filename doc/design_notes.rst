@@ -41,32 +41,32 @@ corner:
      - ff_hot
    * - VG (V)
      - 0.396
-     - see below
+     - 0.465
      - 0.426
      - 0.331
    * - footer drop (mV), at least 10
      - 27.1
-     - see below
+     - 27.2
      - 41.2
      - 25.9
    * - servo tail (mV)
      - 131
-     - see below
+     - 113
      - 148
      - 143
    * - footer amplifier tail (mV)
      - 121
-     - see below
+     - 106
      - 137
      - 130
    * - VLOB headroom below VDD - 0.15 V (mV)
      - 508
-     - see below
+     - 161
      - 165
      - 794
    * - VFG headroom below VDD (mV)
      - 368
-     - see below
+     - 233
      - 315
      - 461
 
