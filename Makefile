@@ -1,23 +1,26 @@
 # Melora build and verification
 
 CONFIG := signoff/melora.toml
+CORE_CONFIG := signoff/mixer_core.toml
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all ctrl system bench detector-sweep comparator-offset crossings unit ctrl-test signoff pending test clean
+.PHONY: all ctrl layout system bench detector-sweep comparator-offset crossings unit ctrl-test signoff pending test clean
 
-all: ctrl
+all: ctrl layout
 
 # controller compiled for d_cosim
 ctrl:
 	$(MAKE) -C rtl cosim
 
 # main job: the whole circuit at one corner
-system: ctrl
+system: ctrl layout
 	signoff sim $(CONFIG) system --corner $(CORNER)
 
 # any bench at one corner, e.g. make bench BENCH=transfer CORNER=ss_hot
-bench: ctrl
+bench: ctrl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # detector check at the four corners, one after another, results kept in build/
@@ -51,13 +54,24 @@ crossings: ctrl
 	    --out build/signoff/crossings > build/crossings.txt 2>&1; status=$$?; \
 	    cat build/crossings.txt; exit $$status
 
+# drawn core, built from its script; Magic leaves the resistor markers out, so they are added
+layout: build/layout/mixer_core.gds
+
+build/layout/mixer_core.gds: layout/mixer_core.tcl layout/resistor_layers.py
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/mixer_core.tcl $(CURDIR)/build/layout > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	test -s build/layout/mixer_core.gds || { echo "layout: Magic wrote no GDS"; tail -20 build/layout/magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/resistor_layers.py build/layout/mixer_core.gds
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
 ctrl-test:
 	$(MAKE) -C rtl test
 
-signoff: ctrl
+signoff: ctrl layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 pending:

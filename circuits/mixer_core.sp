@@ -70,12 +70,17 @@ XM4_7 DN VBP VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6 as=9p ad=7.5p ps=42u pd=36u
 XM4_8 DN VBP VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6 as=9p ad=7.5p ps=42u pd=36u
 
 * feedback RF1/RF2, about 180 ohm for a 50 ohm input per side
-XRF1 DP BBP VSS rppd w=4u l=2.8u b=0
-XRF2 DN BBN VSS rppd w=4u l=2.8u b=0
+* Two series segments each, placed in common centroid with the other side's.
+XRF1A DP RF1M VSS rppd w=4u l=1.4u b=0
+XRF1B RF1M BBP VSS rppd w=4u l=1.4u b=0
+XRF2A DN RF2M VSS rppd w=4u l=1.4u b=0
+XRF2B RF2M BBN VSS rppd w=4u l=1.4u b=0
 
-* keepers, 12 kohm to VG in every mode
-XRK1 BBP VG VSS rhigh w=1u l=8.8u b=0
-XRK2 BBN VG VSS rhigh w=1u l=8.8u b=0
+* keepers, 12 kohm to VG in every mode, two series segments each
+XRK1A VG RK1M VSS rhigh w=1u l=4.4u b=0
+XRK1B RK1M BBP VSS rhigh w=1u l=4.4u b=0
+XRK2A VG RK2M VSS rhigh w=1u l=4.4u b=0
+XRK2B RK2M BBN VSS rhigh w=1u l=4.4u b=0
 
 * keeper bypass while PRE is high, about 200 ohm at 1.08 V and -40 C with the gate near 0.45 V
 XBY1 BBP PRE VG VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=10p ad=10p ps=56u pd=56u
@@ -115,11 +120,4 @@ XM8_6 OUTN GP DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM8_7 OUTN GP DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 XM8_8 OUTN GP DN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=3.6p ad=1.8p ps=16u pd=8u
 
-* wire loads, schematic estimate
-CWDP DP VSS 40f
-CWDN DN VSS 40f
-CWOP OUTP VSS 30f
-CWON OUTN VSS 30f
-CWGP GP VSS 20f
-CWGN GN VSS 20f
 .ends mixer_core
