@@ -65,13 +65,22 @@ CWVDET VDET VSS 20f
 * END copy of the melora top level
 .probe i(XGREF,1) i(XBIAS,1) i(XSERVO,1) i(XLO,1) i(XCORE,1) i(XDET,1) i(XCMP,1) i(XTEST,1)
 
-* gate reference hints, as in the other decks
-* At ss and -40 C the solver can fail from zero and fall back to a transient operating point,
-* which leaves the micro-power reference in its zero-current state or half started. The hints
-* are loose, and the reference's start-up circuit decides the state.
+* operating point hints, as in benches/reference_hints.sp
 .nodeset v(vg)=0.4 v(xgref.vref)=0.4 v(xgref.nb)=0.3 v(xgref.kick)=0
-.nodeset v(xgref.pb)={vdd-0.45} v(xgref.drive)={vdd-0.3} v(xgref.mirror)={vdd-0.45}
-.nodeset v(xgref.tail)=0.3
+.nodeset v(xgref.pb)={vdd-0.45} v(xgref.drive)={vdd-0.3} v(xgref.mirror)={vdd-0.45} v(xgref.tail)=0.3
+.nodeset v(xgref.d1)=0.04 v(xgref.d2)=0.02 v(xgref.d3)=0.008 v(xgref.ns)=0.05
+.nodeset v(xgref.t1)=0.04 v(xgref.t2)=0.02 v(xgref.t3)=0.008
+.nodeset v(xgref.k1_1)=0.1 v(xgref.k1_2)=0.075 v(xgref.k1_3)=0.06 v(xgref.k2_1)=0.1 v(xgref.k2_2)=0.075 v(xgref.k2_3)=0.06
+.nodeset v(xgref.k3_1)=0.1 v(xgref.k3_2)=0.075 v(xgref.k3_3)=0.06 v(xgref.k4_1)=0.1 v(xgref.k4_2)=0.075 v(xgref.k4_3)=0.06
+.nodeset v(xgref.k5_1)=0.1 v(xgref.k5_2)=0.075 v(xgref.k5_3)=0.06 v(xgref.k6_1)=0.1 v(xgref.k6_2)=0.075 v(xgref.k6_3)=0.06
+.nodeset v(xgref.k7_1)=0.1 v(xgref.k7_2)=0.075 v(xgref.k7_3)=0.06 v(xgref.k8_1)=0.1 v(xgref.k8_2)=0.075 v(xgref.k8_3)=0.06
+.nodeset v(xgref.s1)=0.090 v(xgref.s2)=0.080 v(xgref.s3)=0.070 v(xgref.s4)=0.060 v(xgref.s5)=0.050
+.nodeset v(xgref.s6)=0.040 v(xgref.s7)=0.030 v(xgref.s8)=0.020 v(xgref.s9)=0.010
+.nodeset v(xgref.u1)={vdd-0.015} v(xgref.u2)={vdd-0.030} v(xgref.u3)={vdd-0.045} v(xgref.u4)={vdd-0.060} v(xgref.u5)={vdd-0.075}
+.nodeset v(xgref.u6)={vdd-0.090} v(xgref.u7)={vdd-0.105} v(xgref.u8)={vdd-0.120} v(xgref.u9)={vdd-0.135} v(xgref.u10)={vdd-0.150}
+.nodeset v(xgref.u11)={vdd-0.165} v(xgref.u12)={vdd-0.180} v(xgref.u13)={vdd-0.195} v(xgref.u14)={vdd-0.210} v(xgref.u15)={vdd-0.225}
+
+* input and drain nodes, held near VG by the keepers in sleep
 .nodeset v(bbp)=0.4 v(bbn)=0.4 v(dp)=0.4 v(dn)=0.4 v(xcore.src)=0.35
 
 

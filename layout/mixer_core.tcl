@@ -19,12 +19,13 @@ proc via {layer x y {size 0.26}} {
 
 # strap positions, mirrored about x = 0
 # Each differential net has one strap on its own side; single nets have one on each side.
+# The LO lines rise at the centre instead, where they cross OUTP and OUTN alike.
 set strap_pitch 2.0
 set strap_width 1.0
 set inner 90.0
-set left_order  {SRC DP BBP OUTP GP VFG VBP VG PRE VSS VDD}
-set right_order {SRC DN BBN OUTN GN VFG VBP VG PRE VSS VDD}
-array set straps {}
+set left_order  {SRC DP BBP OUTP VFG VBP VG PRE VSS VDD}
+set right_order {SRC DN BBN OUTN VFG VBP VG PRE VSS VDD}
+array set straps {GP -1.0 GN 1.0}
 foreach side {-1 1} order [list $left_order $right_order] {
     set index 0
     foreach net $order {
@@ -285,9 +286,9 @@ dict for {net ylane} $top_lanes {
 }
 
 # straps and port labels
-set bottom -5.0
 set top 100.0
 foreach net [array names straps] {
+    set bottom [expr {$net in {GP GN} ? 63.0 : -5.0}]
     foreach x $straps($net) {
         rect metal4 [expr {$x - $strap_width / 2.0}] $bottom [expr {$x + $strap_width / 2.0}] $top
     }
