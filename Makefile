@@ -54,15 +54,18 @@ crossings: ctrl
 	    --out build/signoff/crossings > build/crossings.txt 2>&1; status=$$?; \
 	    cat build/crossings.txt; exit $$status
 
-# drawn core, built from its script; Magic leaves the resistor markers out, so they are added
+# drawn core, built from its script; Magic leaves the resistor markers out, so they are added,
+# and the extracted fingers are regrouped into the schematic's units for simulation
 layout: build/layout/mixer_core.gds
 
-build/layout/mixer_core.gds: layout/mixer_core.tcl layout/resistor_layers.py
+build/layout/mixer_core.gds: layout/mixer_core.tcl layout/resistor_layers.py layout/merge_fingers.py layout/extract.toml circuits/mixer_core.sp
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/mixer_core.tcl $(CURDIR)/build/layout > magic.log 2>&1 \
 	    || { tail -20 magic.log; exit 1; }
 	test -s build/layout/mixer_core.gds || { echo "layout: Magic wrote no GDS"; tail -20 build/layout/magic.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/resistor_layers.py build/layout/mixer_core.gds
+	signoff extract layout/extract.toml mixer_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/mixer_core.spice circuits/mixer_core.sp build/layout/mixer_core.spice
 
 unit:
 	$(PYTHON) -m pytest -q tests
