@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all ctrl layout system bench detector-sweep comparator-offset crossings unit ctrl-test signoff pending test clean
+.PHONY: all ctrl layout layout-png system bench detector-sweep comparator-offset crossings unit ctrl-test signoff pending test clean
 
 all: ctrl layout
 
@@ -66,6 +66,10 @@ build/layout/mixer_core.gds: layout/mixer_core.tcl layout/resistor_layers.py lay
 	$(KLAYOUT_PYTHON) layout/resistor_layers.py build/layout/mixer_core.gds
 	signoff extract layout/extract.toml mixer_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/mixer_core.spice circuits/mixer_core.sp build/layout/mixer_core.spice
+
+# the README's picture of the drawn core, committed with this generator
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/render_png.py build/layout/mixer_core.gds doc/img/mixer_core_layout.png
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -84,6 +84,10 @@ CWVDET VDET VSS 20f
 .nodeset v(bbp)=0.4 v(bbn)=0.4 v(dp)=0.4 v(dn)=0.4 v(xcore.src)=0.35
 
 
+* sleep-state start, solved with the coupling capacitors out of the way
+.param asleep=0 vgp=0 vgn=0
+.include "$ROOT/benches/sleep_state.sp"
+
 .control
 * current in power-down with the LO running
 save i(vdd) i(vib) v(bbp) v(bbn) v(vg) xgref:vdd#branch xbias:vdd#branch xservo:vdd#branch xlo:vdd#branch xcore:vdd#branch xdet:vdd#branch xcmp:vdd#branch xtest:vdd#branch

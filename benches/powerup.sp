@@ -37,7 +37,12 @@ XVT VTP VTP 0 0 sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
 
 .control
 * solve VG with the supply up
+* At ss and -40 C Newton's method fails from some starts and not from others; the fallback is a
+* 500 us pseudo-transient in 100 ns steps, with the coupling capacitors at 1 nF so that it need
+* not charge them (they carry no current in the solution).
+optran 0 0 0 100n 500u 0
 alterparam up=1
+alterparam cbb=1n
 reset
 op
 let vg_solved = v(xdut.vg)
@@ -47,6 +52,7 @@ echo vt_pair_v = $&vt_pair
 set vg_solved = $&vg_solved
 set vt_pair = $&vt_pair
 alterparam up=0
+alterparam cbb=100n
 reset
 
 * ramp from 0 V

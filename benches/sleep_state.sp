@@ -1,16 +1,32 @@
 * Melora sleep-state start
+* The deck defines asleep, vgp and vgn; its own sources set the sleep state when asleep is 1
+* (decks that start in power-down need no change for it).
 
-* input gates start at their settled sleep voltage
-.ic v(BBP)={vgp} v(BBN)={vgn}
+* coupling capacitors precharged to the solved sleep gate voltages
+* The switches are closed only at time zero, so they hold the gates in the run's operating
+* point, also where ngspice falls back to its pseudo-transient (which ignores .ic), and are
+* open from the first picosecond. Open, 1 Tohm across a few millivolts carries under 1e-14 A.
+.param precharge=0
+VPCC PCC 0 pwl(0 {precharge} 1p 0)
+VPCP PCP 0 {vgp}
+VPCN PCN 0 {vgn}
+SPCP PCP BBP PCC 0 sw_precharge
+SPCN PCN BBN PCC 0 sw_precharge
+.model sw_precharge sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
 
 .control
-* lengthen the fallback of a failed operating point
-* Where Newton fails, ngspice falls back to a short pseudo-transient that stops before the
-* micro-power gate reference has started at ss and -40 C. 100 us covers its start.
-optran 0 0 0 10n 100u 0
+* fallback for a failed operating point
+* At ss and -40 C Newton's method fails from some starts and not from others. The fallback is
+* a 500 us pseudo-transient in 100 ns steps, which covers the gate reference's start-up there
+* (about 160 us in the powerup deck); longer steps hit the same non-convergence as Newton.
+optran 0 0 0 100n 500u 0
 
-* solve the sleep state for the input coupling capacitors
+* solve the sleep state with the coupling capacitors at 1 nF
+* The capacitors carry no current in the solution, so their value does not change it; at
+* 100 nF the keepers would take milliseconds of pseudo-transient to charge them. At 1 fF the
+* PRE-boosted buffer ended the pseudo-transient at 0.32 V in the powerup deck, unsettled.
 alterparam asleep=1
+alterparam cbb=1n
 reset
 save v(bbp) v(bbn)
 op
@@ -18,13 +34,17 @@ let sleep_gp = v(bbp)
 let sleep_gn = v(bbn)
 echo sleep_gate_v = $&sleep_gp
 
-* stop on a collapsed solution, which the gate reference hints failed to avoid
+* stop on a collapsed solution
 if sleep_gp lt 0.2
   echo "ERROR: the sleep state solved with the gates at $&sleep_gp V"
   quit 1
 end
+
+* run with the bench capacitors, precharged to the solved gate voltages
 alterparam asleep=0
+alterparam cbb=100n
 alterparam vgp=$&sleep_gp
 alterparam vgn=$&sleep_gn
+alterparam precharge=1
 reset
 .endc

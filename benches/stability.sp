@@ -29,6 +29,8 @@ RLOAD OUTP OUTN 100
 CATEST ATEST 0 5p
 
 .include "$ROOT/benches/reference_hints.sp"
+.param asleep=0 vgp=0 vgn=0
+.include "$ROOT/benches/sleep_state.sp"
 
 .control
 * run awake

@@ -7,10 +7,12 @@ RLOP LOPS LOP 50
 RLON LONS LON 50
 
 * baseband, 100 ohm differential from BBPS and BBNS, AC-coupled off chip
+* cbb is lowered only while the sleep state is solved (benches/sleep_state.sp)
+.param cbb=100n
 RBBP BBPS BBPR 50
 RBBN BBNS BBNR 50
-CBBP BBPR BBP 100n
-CBBN BBNR BBN 100n
+CBBP BBPR BBP {cbb}
+CBBN BBNR BBN {cbb}
 
 * bias current from a PMOS mirror on the supply
 * The pin's current stops once the chip opens its branch, so only leakage reaches IBIAS in

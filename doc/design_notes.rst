@@ -161,6 +161,26 @@ Design failures
        100 us fallback, and every LO deck woken from the solved sleep state
        at 5 ns. The sleep solve stops the deck when the gates are below
        0.2 V.
+   * - At ss_cold the system and no-signal decks stopped on a sleep state
+       solved with the gates at 26 mV, the powerup deck solved VG at 58 mV,
+       the powerdown deck read 11.2 uA and the transfer deck a servo error
+       of 622 mV (the CI run on the drawn core's first commit).
+     - Newton's method fails there from some starts and not from others:
+       the hints, the solver, even the extracted core's wiring capacitors
+       decided it (a 20-deck search, each ending one way or the other).
+       The fallback pseudo-transient then ran for its default 1 us, or
+       100 us with 100 nF being charged through 12 kohm keepers, and ended
+       unsettled.
+     - Every sleep start is solved first with the coupling capacitors at
+       1 nF and a 500 us pseudo-transient in 100 ns steps as the fallback;
+       the run then starts with its 100 nF capacitors precharged to the
+       solved gate voltages by switches closed only at time zero (.ic is
+       ignored by the fallback). The powerup deck solves VG the same way.
+       At ss_cold: sleep gates 0.4632 V, powerdown 0.165 uA, VG solved at
+       0.46264 V against 0.46308 V at the end of the power-up transient
+       (signoff sim of nosignal, powerdown and powerup). At 1 fF the
+       PRE-boosted buffer ended the pseudo-transient at 0.32 V, unsettled,
+       so the solve uses 1 nF.
    * - The detector rectified the output common mode as signal, and its
        antenna diodes hardly rectified.
      - 440 mV of common mode at 4.8 GHz on the outputs; the dpantenna

@@ -27,8 +27,11 @@ Findings of the first review
      - Pair of 16 units of 100u/0.5u per side (800 um2), bleeders of 8
        units, switches of 8 units of 12u/0.5u each, no m=. The budget with
        every term is in the design notes.
-     - leakage bench, 30 samples at tt (row lo_leakage). Common-centroid
-       layout is not drawn yet.
+     - leakage bench, 30 samples at tt (row lo_leakage), on the extracted
+       core. The core is drawn with M1/M2 and M3/M4 interdigitated in
+       common centroid with dummies and a cross-quad; the core alone is
+       held to 40 dB without mismatch (row core_lo_rejection of
+       signoff/mixer_core.toml), which the planted uncrossed quad fails.
    * - 2
      - ff_hot, PD high, LO running: self-biased LO input inverters sit at
        their trip point and draw 0.3 to 0.5 mA.
@@ -179,5 +182,8 @@ Findings of the second review
      - make system CORNER=tt exits 1 on a fresh clone, because
        servo_error_mv was printed with its sign.
      - serious
-     - The system bench prints the error's magnitude.
-     - make system in CI's clean clone.
+     - The system bench prints the error's magnitude in mV, which the
+       bench entry declares as printed (tens of microvolts are right).
+     - row startup at every corner in CI, from the system deck that make
+       system runs; make system CORNER=tt run on a clean clone as a new
+       user before the change was closed.

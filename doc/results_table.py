@@ -55,8 +55,22 @@ def main():
         cpu[bench] = (total + seconds, runs + 1)
     lines = [BEGIN, "",
              f"From `signoff run signoff/melora.toml` on commit {commit}, finished {stamp}, verdict {report['verdict']}.",
-             "Every figure comes from the schematic with junction areas and estimated wire loads; no block is drawn yet.",
-             "", table, "",
+             "mixer_core is drawn: every row simulates its extracted netlist (device sizes and wiring capacitance, "
+             "no resistance). The other blocks are not drawn and run from their schematics with estimated wire loads, "
+             "so the status column, which names the least-drawn view, reads \"on the schematic\".",
+             "", table, ""]
+    core_table = os.path.join(os.path.dirname(RUN), "mixer_core", "spec", "table.md")
+    core_report = os.path.join(os.path.dirname(RUN), "mixer_core", "report.json")
+    if not (os.path.isfile(core_table) and os.path.isfile(core_report)):
+        print(f"results_table.py: {core_table} or {core_report} is missing; run make signoff first", file=sys.stderr)
+        return 1
+    with open(core_report) as handle:
+        core_verdict = json.load(handle)["verdict"]
+    with open(core_table) as handle:
+        lines += [f"From `signoff run signoff/mixer_core.toml` in the same run, verdict {core_verdict}: the core alone, "
+                  "drawn, with DRC and LVS.", "", handle.read().strip(), ""]
+    lines += [
+
              "| Bench | Runs | CPU time (s) |", "|---|---|---|"]
     for bench, (total, runs) in sorted(cpu.items()):
         lines.append(f"| {bench} | {runs} | {total:.0f} |")

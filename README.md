@@ -13,14 +13,22 @@ subcircuit on the kit's sg13_lv devices, resistors and MIM capacitors.
 ```
  BBP/BBN ──────────────┐                          ┌──────► OUTP/OUTN ──► lc_load ∥ 100 ohm
                        ▼                          │
- IBIAS ─► bias ─VBP,VKEEP─► mixer_core (footer, pair, bleeders, RF1/RF2, keeper | switch quad)
-            │VREF            ▲ DP/DN sensed       ▲ GP/GN (quad gates)
-            ▼                │                    │
-          quad_servo ────────┘───────── VLOB ──► lo_buffer ◄── LOP/LON
+ IBIAS ─► bias ─VBP,VFG─► mixer_core (footer, pair, bleeders, RF1/RF2, keepers, PRE bypass | switch quad)
+            ▲ VG       ▲ VG  ▲ DP/DN sensed         ▲ GP/GN (quad gates)
+ gate_reference (always on; PRE boosts it)  │        │
+            │ VG                            │        │
+          quad_servo ───────────────────────┘── VLOB ──► lo_buffer ◄── LOP/LON
  OUTP/OUTN ─► envelope_detector ─VDET,VREFD─► latch_comparator ◄─ VTH ; ─DEC─► controller
                                  └─VDET──► test_switch ─► ATEST
- controller (SystemVerilog): PD, DET_EN, TEST_EN to the analog blocks; READY, PASS out
+ controller (SystemVerilog): PD, PRE, DET_EN, TEST_EN to the analog blocks; READY, PASS out
 ```
+
+![Drawn mixer core](doc/img/mixer_core_layout.png)
+
+The drawn core (layout/mixer_core.tcl, built by `make layout`; picture by
+`make layout-png`): the pair M1/M2 and the bleeders M3/M4 interdigitated in
+common centroid with dummies, the footer between them, and the switch quad
+as a cross-quad with mirrored LO lines. No GDS is committed.
 
 ## Results
 
@@ -69,11 +77,9 @@ The run above is the one that `.ci/run` made on a clean clone of commit
 68850f5, on 8 cores, in 1149 s of wall time. Each deck prints its own
 CPU time as cpu_s.
 
-What is not met or not built yet stands in signoff/pending, which CI
-prints: the power-down current (IBIAS is counted, and the keeper reference
-still takes 50 uA), the real-number model and the controller bench around
-it, the OpenROAD flow, the layout of the core and its extracted runs, the
-planted faults, the datasheet, and a few cases of the design review.
+What is not built yet stands in signoff/pending, which CI prints: the
+real-number model and the controller bench around it, the OpenROAD flow,
+the two planted faults that come with them, and the datasheet.
 
 ## Using it
 
@@ -87,7 +93,9 @@ prints.
 | Command | What it does |
 |---|---|
 | `make system` | Builds the controller for co-simulation and runs the whole-circuit bench at tt (`CORNER=ss_cold` for another corner), printing its figures. |
-| `make test` | Builds everything, runs the unit and controller tests, runs `signoff run signoff/melora.toml` at every corner, and prints the pending list. This is what CI runs. |
+| `make test` | Builds everything (the controller and the drawn core), runs the unit and controller tests, runs `signoff run` on signoff/mixer_core.toml and signoff/melora.toml at every corner, and prints the pending list. This is what CI runs. |
+| `make layout` | Draws the core with Magic and extracts it into build/layout; its DRC and LVS run in `signoff run signoff/mixer_core.toml`. |
+| `make detector-sweep`, `make comparator-offset`, `make crossings` | Design runs outside CI, recorded in the design notes. |
 | `make bench BENCH=transfer CORNER=ss_hot` | Runs one bench at one corner. |
 
 ### Top-level ports (melora)
@@ -98,10 +106,11 @@ prints.
 | BBP, BBN | input | Baseband, 50 ohm per side, self-biased near 0.38 V; AC-couple off chip (100 nF per side) |
 | LOP, LON | input | LO, 2.4 GHz, 0.3 V peak per side from 50 ohm, AC-coupled on chip |
 | OUTP, OUTN | output | RF output, DC at VDD through the load inductor |
-| IBIAS | input | 50 uA reference current, also in power-down |
+| IBIAS | input | 50 uA reference current; the pin opens in power-down and takes only leakage |
 | VTH | input | Detector threshold, relative to VSS |
 | CLK | input | 100 MHz comparator clock |
 | PD | input | Power-down, high active |
+| PRE | input | First-wake precharge, high active: bypasses the gate keepers and boosts the gate reference while the coupling capacitors charge |
 | DET_EN, TEST_EN | input | Detector enable, and VDET routed to ATEST |
 | DEC | output | Comparator decision |
 | ATEST | output | Detector voltage on the DC test pin |
@@ -125,5 +134,6 @@ zero, because the decks start from the settled sleep state.
 | benches | ngspice decks, one per group of figures, and measure.py, which turns their records into figures |
 | rtl | The controller and its co-simulation build |
 | signoff | The sign-off configuration, the locked limits and the pending list |
-| tests | Unit tests of the measurements and the controller tests |
+| layout | The core's Magic script, its extraction settings and the finger regrouping |
+| tests | Unit tests of the measurements, the controller tests and the planted faults (tests/faults) |
 | doc | Design review, design notes |
