@@ -306,6 +306,130 @@ Design failures
        samples then pass, worst 36.7 dB (signoff sim of the leakage
        bench at tt, 30 samples).
 
+Detector threshold
+------------------
+
+VTH is 6 mV. ``make detector-sweep`` (run outside CI on the tree of
+commit 73e4a7a, the core from its schematic in the detector block bench)
+drives the output at -15, -19, -23 and -27 dBm and with the baseband off,
+then bisects the level where the pass flag flips:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Flip level
+     - Detector difference at -19 dBm
+     - Baseband off
+   * - tt
+     - -23 dBm
+     - 15.9 mV
+     - 0 of 16 high
+   * - ss_cold
+     - -24 dBm
+     - 20.6 mV
+     - 0 of 16 high
+   * - ss_hot
+     - -22 dBm
+     - 15.0 mV
+     - 0 of 16 high
+   * - ff_hot
+     - -22 dBm
+     - 11.7 mV
+     - 0 of 16 high
+
+A part at the specification's least gain, 0 dB against 4.5 dB nominal,
+puts out about -19.5 dBm, 2.5 to 4.5 dB above the flip level, and a part
+with the baseband off leaves 4 to 11 uV of difference. ``make
+comparator-offset`` (30 mismatch samples of the comparator block bench at
+tt, same tree) gives a switching point 5.7 to 13.8 mV for VTH = 10 mV in
+that bench, a standard deviation of 1.74 mV against the 1.78 mV that
+leaves three sigma on each side inside the narrowest gap (ff_hot, 11.7 mV
+less 1.0 mV of beat ripple). The threshold pair works at VREFD of 0.29 to
+0.44 V and the detector pair at the output common mode, so VTH's scale
+differs by corner; the sweep above includes it.
+
+Corner crossings
+----------------
+
+``make crossings`` ran each block's shortest bench and the transfer and
+powerdown decks once at the crossings that the specification's ranges allow
+(ss_cold repeated for the block benches; ff_hot_low: ff, 1.08 V, 85 C;
+ss_cold_bcs: ss devices with bcs passives; ff_hot_wcs: ff devices with wcs
+passives at 1.32 V; ff_cold: ff, 1.32 V, -40 C), on the tree of commit
+73e4a7a with every block from its schematic. What it found:
+
+* core_block at ss_cold and ss_cold_bcs stopped on a servo error of 625 and
+  446 mV: the bench's sleep operating point had the same non-convergence
+  as the main decks. The bench now starts from the solved sleep state as
+  they do, and reads 67.2 and 75.6 dB of LO rejection there (``signoff
+  sim`` of benches/corners/crossings.toml, core_block, after the fix); the
+  drawn core reads 65.8 dB at ss_cold (``signoff sim`` of
+  signoff/mixer_core.toml). Elsewhere 58.6 to 67.7 dB.
+* gate_reference_block at ss_cold_bcs failed its operating point (time
+  step too small in ngspice's 1 us fallback). With a 3 ms fallback it runs,
+  but its idle supply reads 6.8 uA from 20 to 100 us, against 0.23 uA for
+  the same reference in the powerdown deck at that crossing. Not resolved;
+  it stays in signoff/pending under corner-crossings.
+* transfer: gain 3.2 to 6.7 dB, OP1dB -3.3 to -6.9 dBm at every crossing.
+  At ff_cold the footer sits 12 mV down, 2 mV above its least drop, the
+  narrowest of the VG window; at ff_hot_wcs the supply reads 30.3 mW,
+  above 28 mW, which the specification holds at tt only.
+* powerdown: 0.20 to 1.81 uA (worst ff_hot_wcs), reference phase margin 72
+  to 74 degrees.
+* lo_buffer_block, comparator_block and detector_check_block ran at every
+  crossing; the detector's flip level is -22 to -24 dBm with the baseband
+  off never passing.
+
+CPU time of the decks
+---------------------
+
+CPU seconds per simulated nanosecond, before the core was drawn (the CI run
+on a clean clone of commit 68850f5, schematic core, mean over its runs) and
+after (``signoff sim`` of one run on the tree of commit 73e4a7a, extracted
+core, at tt unless named):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Simulated
+     - Before
+     - After
+   * - system
+     - 560 ns
+     - 0.87
+     - 1.26
+   * - leakage (one sample)
+     - 220 ns before, 160 ns after
+     - 0.49
+     - 0.61
+   * - return_loss
+     - 600 ns
+     - 0.52
+     - 0.68
+   * - stability
+     - 410 ns
+     - 0.51
+     - 0.69
+   * - transfer
+     - 500 ns
+     - 0.52
+     - 0.70 (ss_cold)
+   * - nosignal
+     - 520 ns
+     - not built
+     - 1.40 (ss_cold)
+
+The extracted core costs about 35 percent. A coarser time step buys
+nothing: at 20 ps the system deck took 811 s and the stability deck 301 s
+against 708 s and 284 s at 10 ps, because the truncation-error control,
+not the step limit, sets the steps. The decks already start from the
+solved sleep state and wake at 5 ns; what is left is set by the
+controller's counts (the detector check ends 495 ns into the no-signal
+deck) and the servo's settling before each window. The CI run named in the
+README gives each deck's CPU time.
+
 LO leakage budget
 -----------------
 

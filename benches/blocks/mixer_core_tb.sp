@@ -47,6 +47,10 @@ RLOAD OUTP OUTN 100
 .nodeset v(bbp)=0.4 v(bbn)=0.4 v(dp)=0.4 v(dn)=0.4 v(xdut.src)=0.35
 
 
+* sleep-state start, as in the main decks
+.param asleep=0 vgp=0 vgn=0
+.include "$ROOT/benches/sleep_state.sp"
+
 .control
 * run awake
 save v(outp) v(outn) v(dp) v(dn) v(vg)
