@@ -71,6 +71,8 @@ def main():
                   "drawn, with DRC and LVS.", "", handle.read().strip(), ""]
     lines += [
 
+             "CPU time of the decks behind the rows above (signoff/melora.toml; the core's own run and the "
+             "fault runs are not in it), from the cpu_s line each deck prints:", "",
              "| Bench | Runs | CPU time (s) |", "|---|---|---|"]
     for bench, (total, runs) in sorted(cpu.items()):
         lines.append(f"| {bench} | {runs} | {total:.0f} |")
