@@ -90,7 +90,9 @@ Findings of the first review
      - serious
      - Benches merged as planned, shared stimulus, each deck prints cpu_s,
        and the decks open their windows soon after the servo settles.
-     - CPU time of each bench in the README.
+     - CPU time of each bench in the README. The CI run it names took 43
+       minutes of wall time and about 256 CPU minutes on 8 cores, over the
+       30 and 200 aimed at; not met yet.
    * - 10
      - ss_cold: with a short-channel pair VLOB must exceed the supply.
      - serious
