@@ -1,9 +1,9 @@
 * Melora operating point hints
 
 * gate reference, every node of its stacks
-* At ss and -40 C Newton fails from zero, and ngspice's fallback pseudo-transient leaves the
-* micro-power reference half started, with 10 to 30 uA in it. Loose hints for every node let
-* the operating point converge, and the reference's start-up circuit still decides the state.
+* At ss and -40 C Newton fails from zero. Loose hints for every node help it at the other
+* corners, but at ss_cold whether it converges still depends on small details of the netlist,
+* so the decks do not rely on them: benches/sleep_state.sp sets a fallback that settles.
 .nodeset v(xdut.vg)=0.4 v(xdut.xgref.vref)=0.4 v(xdut.xgref.nb)=0.3 v(xdut.xgref.kick)=0
 .nodeset v(xdut.xgref.pb)={vdd-0.45} v(xdut.xgref.drive)={vdd-0.3} v(xdut.xgref.mirror)={vdd-0.45} v(xdut.xgref.tail)=0.3
 .nodeset v(xdut.xgref.d1)=0.04 v(xdut.xgref.d2)=0.02 v(xdut.xgref.d3)=0.008 v(xdut.xgref.ns)=0.05
