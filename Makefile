@@ -77,9 +77,16 @@ unit:
 ctrl-test:
 	$(MAKE) -C rtl test
 
+# Both configurations run at once: the core's three runs and its fault leave most cores idle,
+# which the whole circuit's decks fill. The core's report is printed after the whole circuit's,
+# and either failing fails the target.
 signoff: ctrl layout
-	signoff run $(CORE_CONFIG)
-	signoff run $(CONFIG)
+	@mkdir -p build
+	signoff run $(CORE_CONFIG) > build/signoff-core.txt 2>&1 & core=$$!; \
+	signoff run $(CONFIG); whole=$$?; \
+	wait $$core; core_status=$$?; \
+	echo "== signoff run $(CORE_CONFIG)"; cat build/signoff-core.txt; \
+	[ $$whole -eq 0 ] && [ $$core_status -eq 0 ]
 
 pending:
 	@echo "== signoff/pending"

@@ -4,7 +4,9 @@
 * sleep state that the count exists to reach.
 VRST RSTS 0 pwl(0 0 {trst} 0 {trst+tedge} {vdd})
 VEN ENS 0 pwl(0 0 {ten} 0 {ten+tedge} {vdd})
-VCHK CHKS 0 pwl(0 0 {tcheck} 0 {tcheck+tedge} {vdd})
+* the check is requested at tcheck, released at tbboff and requested again at tcheck2
+VCHK CHKS 0 pwl(0 0 {tcheck} 0 {tcheck+tedge} {vdd} {tbboff} {vdd} {tbboff+tedge} 0 {tcheck2} 0
++ {tcheck2+tedge} {vdd})
 VTM TMS 0 0
 RRST RSTS RST_N 50
 REN ENS ENABLE 50

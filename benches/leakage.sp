@@ -3,7 +3,9 @@ Melora LO leakage, one mismatch sample
 .param flo=2.4e9 alo=0.3 fbb=50e6
 .param pout_dbm=-15 cg_nominal_db=4.5
 .param abb={sqrt(4*100*1e-3*pow(10,(pout_dbm-cg_nominal_db)/10))*sqrt(2)/2}
-.option method=gear
+* trapezoidal integration: less CPU than gear, with the figures it changes listed in the design
+* notes (CPU time of the decks)
+.option method=trap
 
 VDD VDD 0 {vdd}
 .include "$ROOT/benches/stimulus.sp"
@@ -31,8 +33,10 @@ CATEST ATEST 0 5p
 
 .control
 * run awake
+* Steps of up to 15 ps: the rejection moves by 0.03 dB against 10 ps (design notes, CPU time of
+* the decks); the output is still written on the 10 ps grid.
 save v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vg)
-tran 10p 160n 0 10p
+tran 10p 160n 0 15p
 linearize v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vg)
 let vout = v(outp) - v(outn)
 let servo_err = (v(xdut.dp) + v(xdut.dn)) / 2 - v(xdut.vg)

@@ -110,35 +110,60 @@ def settle_time(times, values, final, tolerance):
 
 
 def system(folder, params):
+    """Gain, wake-up and the detector check with the tone, then the check again with it stopped.
+
+    The tone runs from the release (ten) to tbboff, where the first check's flags are read and
+    its request falls; the second check, requested again after tbboff, runs with the baseband
+    off and must fail.
+    """
     data = load(os.path.join(folder, "system.dat"),
-                ["vout", "servo_err", "vlob", "v(pd)", "v(pre)", "v(pass)", "v(done)", "gate_cm"])
+                ["vout", "servo_err", "vlob", "v(pd)", "v(pre)", "v(pass)", "v(done)", "det_diff", "gate_cm"])
     time = data["time"]
     stop = time[-1]
     release = params["ten"]
+    tone_off = params["tbboff"]
     source_peak = 2 * params["abb"]
     vdd = params["vdd"]
+    if tone_off >= stop - 2 * WINDOW:
+        raise MeasureError(f"the record ends at {stop * 1e9:.0f} ns, too soon after the tone stops")
 
     # the controller must hold pre low, since this run starts from the sleep state
     after_reset = time > params.get("trst", 0) + 2e-9
     if np.any(data["v(pre)"][after_reset] > vdd / 2):
         raise MeasureError("pre is high after reset: the controller was built with a first-wake count")
 
-    # gain in one-period windows from the release to the end
-    ends = np.arange(release + WINDOW, stop + 1e-15, WINDOW / 4)
+    # gain in one-period windows from the release to the tone's end
+    ends = np.arange(release + WINDOW, tone_off + 1e-15, WINDOW / 4)
     gains = np.array([sideband_gain_db(tone(time, data["vout"], FUSB, end - WINDOW, end), source_peak) for end in ends])
-    final_gain = float(np.mean(gains[ends > stop - 2 * WINDOW + 1e-15]))
+    final_gain = float(np.mean(gains[ends > tone_off - 2 * WINDOW + 1e-15]))
     wake = settle_time(ends, gains, final_gain, 1.0) - release
 
-    # servo error, VLOB and the gate common mode over the final window
-    final = select(time, stop - 2 * WINDOW, stop)
-    error = guard_servo(time, data["servo_err"], stop - 2 * WINDOW, stop)
+    # servo error, VLOB and the gate common mode over the tone's last two windows
+    final = select(time, tone_off - 2 * WINDOW, tone_off)
+    error = guard_servo(time, data["servo_err"], tone_off - 2 * WINDOW, tone_off)
     vlob = float(np.mean(data["vlob"][final]))
     gate_sleep = float(np.mean(data["gate_cm"][select(time, release - WINDOW / 2, release)]))
     gate_final = float(np.mean(data["gate_cm"][final]))
 
-    # controller flags at the end
-    done = data["v(done)"][-1] > vdd / 2
-    passed = data["v(pass)"][-1] > vdd / 2
+    # first check: its flags as the tone stops
+    at_off = time <= tone_off
+    done = data["v(done)"][at_off][-1] > vdd / 2
+    passed = data["v(pass)"][at_off][-1] > vdd / 2
+
+    # second check, baseband off: it must restart and finish; its pass flag is the figure
+    guard_servo(time, data["servo_err"], stop - 2 * WINDOW, stop)
+    cleared = (time > tone_off) & (data["v(done)"] < vdd / 2)
+    if not np.any(cleared):
+        raise MeasureError("the second check request did not clear the first check's flags")
+    restart = time[np.argmax(cleared)]
+    finished = (time > restart) & (data["v(done)"] > vdd / 2)
+    if not np.any(finished):
+        raise MeasureError("the detector check with the baseband off did not finish")
+    done_off = time[np.argmax(finished)]
+    passed_off = data["v(pass)"][-1] > vdd / 2
+
+    # detector difference over the second check's sampling phase, the 160 ns before it ends
+    sampling = select(time, done_off - 160e-9, done_off)
     return {
         "cg_db": final_gain,
         "first_window_delta_db": float(gains[0]) - final_gain,
@@ -148,25 +173,9 @@ def system(folder, params):
         "vlob_v": vlob,
         "check_done": int(done),
         "check_pass": int(done and passed),
+        "nosignal_check_pass": int(passed_off),
+        "nosignal_det_diff_mv": float(np.mean(data["det_diff"][sampling])) * 1e3,
     }
-
-
-def nosignal(folder, params):
-    data = load(os.path.join(folder, "nosignal.dat"), ["servo_err", "v(pre)", "v(pass)", "v(done)", "det_diff"])
-    time = data["time"]
-    stop = time[-1]
-    vdd = params["vdd"]
-    after_reset = time > params.get("trst", 0) + 2e-9
-    if np.any(data["v(pre)"][after_reset] > vdd / 2):
-        raise MeasureError("pre is high after reset: the controller was built with a first-wake count")
-    guard_servo(time, data["servo_err"], stop - 2 * WINDOW, stop)
-
-    # a check that never finished must not read as a fail
-    if data["v(done)"][-1] < vdd / 2:
-        raise MeasureError("the detector check did not finish")
-    passed = data["v(pass)"][-1] > vdd / 2
-    return {"check_done": 1, "check_pass": int(passed),
-            "det_diff_mv": float(np.mean(data["det_diff"][select(time, stop - 2 * WINDOW, stop)])) * 1e3}
 
 
 def transfer(folder, params):
@@ -372,7 +381,7 @@ def stability(folder, params):
             "feedback_overshoot_pct": feedback_os * 100, "feedback_pm_deg": phase_margin_deg(feedback_os)}
 
 
-BENCHES = {"system": system, "nosignal": nosignal, "transfer": transfer, "leakage": leakage,
+BENCHES = {"system": system, "transfer": transfer, "leakage": leakage,
            "return_loss": return_loss, "powerdown": powerdown, "powerup": powerup, "stability": stability,
            "detector_load": detector_load}
 

@@ -1,7 +1,9 @@
 Melora baseband return loss, LO running
 * three differential tones, fitted over 0.4 us
 .param flo=2.4e9 alo=0.3 atone=0.005
-.option method=gear
+* trapezoidal integration: less CPU than gear, with the figures it changes listed in the design
+* notes (CPU time of the decks)
+.option method=trap
 
 VDD VDD 0 {vdd}
 .include "$ROOT/benches/stimulus.sp"
@@ -33,8 +35,10 @@ CATEST ATEST 0 5p
 
 .control
 * run awake
+* Steps of up to 20 ps: the return loss moves by under 0.2 dB against 10 ps (design notes, CPU
+* time of the decks).
 save v(bbp) v(bbn) v(bbpr) v(bbps) v(xdut.dp) v(xdut.dn) v(xdut.vg)
-tran 20p 600n 0 10p
+tran 20p 600n 0 20p
 linearize v(bbp) v(bbn) v(bbpr) v(bbps) v(xdut.dp) v(xdut.dn) v(xdut.vg)
 let vpin = v(bbp) - v(bbn)
 let ipin = (v(bbps) - v(bbpr)) / 50

@@ -1,10 +1,14 @@
 Melora whole circuit with its controller
+* The detector check runs twice: with the tone, which must pass, and after the tone stops at
+* tbboff, with the baseband off and the LO running, which must fail.
 * timing and levels
 .param flo=2.4e9 alo=0.3 fbb=50e6 abb=0.05
-.param tramp=20n trst=40n ten=80n tcheck=300n tstop=560n
+.param tramp=20n trst=40n ten=80n tcheck=300n tbboff=560n tcheck2=580n tstop=850n
 .param tclk=10n tedge=100p vth=6m
 .param asleep=0 vgp=0 vgn=0
-.option method=gear
+* trapezoidal integration: less CPU than gear, with the figures it changes listed in the design
+* notes (CPU time of the decks)
+.option method=trap
 
 * supply: held during the sleep-state solve, ramped in the run
 .if (asleep == 1)
@@ -14,9 +18,9 @@ VDD VDD 0 pwl(0 0 {tramp} {vdd})
 .endif
 .include "$ROOT/benches/stimulus.sp"
 
-* baseband tone from the release
-VBBP BBPS 0 sin(0 {abb} {fbb} {ten})
-VBBN BBNS 0 sin(0 {-abb} {fbb} {ten})
+* baseband tone from the release to tbboff, 24 whole periods, so that it stops at a zero
+BBBP BBPS 0 V = {abb}*sin(2*pi*{fbb}*(time-{ten}))*(time > {ten})*(time < {tbboff})
+BBBN BBNS 0 V = -{abb}*sin(2*pi*{fbb}*(time-{ten}))*(time > {ten})*(time < {tbboff})
 
 * clock and threshold
 VCLK CLKS 0 pulse(0 {vdd} 5n {tedge} {tedge} {tclk/2-tedge} {tclk})
@@ -47,7 +51,7 @@ VTE TEST_EN 0 0
 .control
 * run from the supply ramp
 save v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vg) v(xdut.vlob) v(pd) v(pre) v(ready) v(pass) v(done) v(det_en) v(bbp) v(bbn) v(xdut.vdet) v(xdut.vrefd)
-tran 10p 560n 0 10p
+tran 10p 850n 0 10p
 linearize v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vg) v(xdut.vlob) v(pd) v(pre) v(ready) v(pass) v(done) v(bbp) v(bbn) v(xdut.vdet) v(xdut.vrefd)
 let vout = v(outp) - v(outn)
 let servo_err = (v(xdut.dp) + v(xdut.dn)) / 2 - v(xdut.vg)

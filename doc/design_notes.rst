@@ -117,116 +117,6 @@ with its gate at VDD.
 Design failures
 ---------------
 
-
-   * - Servo and footer amplifier errors of 4 to 14 mV at the first
-       operating points, and 35 percent more sink current than load current
-       in the servo.
-     - NMOS devices of this kit have a gm/gds of 21 to 54, so the pairs gave
-       a first-stage gain near 30, and the sinks, at a larger drain voltage
-       than their reference, carried more than their ratio.
-     - Longer pairs, sink counts chosen for the sinks' own drain voltage,
-       low-density tail bias VBNL, headers matched in the servo's mirror.
-   * - Servo tails in triode with 0.15 V across them.
-     - The tails ran at the IBIAS diode's density.
-     - VBNL, a 53u diode at 50 uA, for every tail and sink.
-   * - Drains at 0.98 V for 60 ns after the release, and the coupling
-       capacitors charged through RF (wake probe at tt).
-     - The bleeders and the quad turned on before the footer, whose loop
-       waited on biases taken from the heavily loaded VBP.
-     - Loop biases from a light copy N3, bleeder branch switched by VFG,
-       VBP branch raised to 200 uA.
-   * - VLOB kicked to 1 V at the release, and the servo's X1 above VDD.
-     - The LO drivers start from rest low and push about 7.5 pC through the
-       bias resistors into VLOB, which the Miller capacitor passed to X1.
-     - 12 pF on VLOB, and X1 resting at VSS behind a header in power-down,
-       so that the Miller capacitor keeps its running charge.
-   * - VG moved by 50 mV at the release.
-     - The input pairs of the servo and the footer amplifier switch on and
-       draw charge from a micro-power node.
-     - 20 pF on VG inside the gate reference.
-   * - A servo with 6 pF of Miller capacitance settled no faster and had
-       38 degrees of phase margin (stability at tt).
-     - The crossover rose into the VLOB and sense poles.
-     - 5 pF with a second stage of 550 uA and three tails, 58 to 60 degrees.
-   * - VLOB at 0.94 V and the servo out of range at ss_hot.
-     - The second LO stage, a 10u PMOS behind a header, could not drive the
-       third stage, so the drivers swung 0 to 0.46 V.
-     - Second stage doubled, switches 8 units with the drivers scaled.
-       VLOB 0.77 V at ss_hot.
-   * - The sleep state solved with the gates at 7 mV at ss_cold.
-     - Newton failed, and the short pseudo-transient fallback stopped before
-       the gate reference had started, with the 100 nF capacitors pulling
-       the gates.
-     - Operating point hints for the reference and the input nodes, a
-       100 us fallback, and every LO deck woken from the solved sleep state
-       at 5 ns. The sleep solve stops the deck when the gates are below
-       0.2 V.
-   * - At ss_cold the system and no-signal decks stopped on a sleep state
-       solved with the gates at 26 mV, the powerup deck solved VG at 58 mV,
-       the powerdown deck read 11.2 uA and the transfer deck a servo error
-       of 622 mV (the CI run on the drawn core's first commit).
-     - Newton's method fails there from some starts and not from others:
-       the hints, the solver, even the extracted core's wiring capacitors
-       decided it (a 20-deck search, each ending one way or the other).
-       The fallback pseudo-transient then ran for its default 1 us, or
-       100 us with 100 nF being charged through 12 kohm keepers, and ended
-       unsettled.
-     - Every sleep start is solved first with the coupling capacitors at
-       1 nF and a 500 us pseudo-transient in 100 ns steps as the fallback;
-       the run then starts with its 100 nF capacitors precharged to the
-       solved gate voltages by switches closed only at time zero (.ic is
-       ignored by the fallback). The powerup deck solves VG the same way.
-       At ss_cold: sleep gates 0.4632 V, powerdown 0.165 uA, VG solved at
-       0.46264 V against 0.46308 V at the end of the power-up transient
-       (signoff sim of nosignal, powerdown and powerup). At 1 fF the
-       PRE-boosted buffer ended the pseudo-transient at 0.32 V, unsettled,
-       so the solve uses 1 nF.
-   * - The detector rectified the output common mode as signal, and its
-       antenna diodes hardly rectified.
-     - 440 mV of common mode at 4.8 GHz on the outputs; the dpantenna
-       diodes are series-resistance limited above 1.1 GHz.
-     - A Schottky across OUTP and OUTN, a reference that sees only the
-       common mode, dummies against the substrate capacitance.
-   * - Gate reference failures while it was designed: VG spread over 100 mV
-       with an rhigh-only multiplier, narrow diodes tracked badly, the
-       start-up stuck half on, and the zero-current state at ss and -40 C.
-     - rhigh falls 25 percent from -40 to 85 C; narrow devices move
-       differently over process; a weak pull-up lost to its pull-down.
-     - Diode of 0.5u units, part of R1 in rppd, an always-on start-up stack
-       with two pull-down units.
-
-LO leakage budget. Every
-figure names the run that made it; runs named ``signoff sim`` were made with
-``signoff sim signoff/melora.toml BENCH --corner CORNER`` on the schematic.
-
-Operating point
----------------
-
-The pair M1/M2 is 16 units of 100u/0.5u per side on a shared footer of
-eight 60u/0.13u devices. With the drains held at VREF by the servo, each
-side carries 6.2 mA at 87 mS (operating point of the core block bench at
-tt, LO static). The bleeders carry 3.0 mA per side, so the quad carries
-3.2 mA per side. VREF and VKEEP sit near 0.383 V at tt.
-
-The conversion gain at a matched input is set by the pair alone. With RF
-chosen for a 50 ohm input, the current into the quad is (gn - 20 mS) times
-the gate voltage whatever the quad's conductance, so gn of about 85 mS is
-needed for 5 dB. The output conductance of the pair and bleeders and the
-commutation loss of the quad take about 2 dB of that.
-
-Leakage in power-down
----------------------
-
-Long-channel devices leak more than short ones only for NMOS in this kit.
-At ff_hot with zero gate drive, NMOS leaks 1.9 nA/um at 0.13 um and
-13 nA/um at 0.5 um, while PMOS leaks 4.3 nA/um at 0.13 um and 0.33 nA/um
-at 0.5 um (scratch operating points of single devices). Every path from
-VDD to VSS in power-down therefore passes an off 0.13 um NMOS or a PMOS
-with its gate at VDD.
-
-Design failures
----------------
-
 .. list-table::
    :header-rows: 1
    :widths: 30 35 35
@@ -305,6 +195,95 @@ Design failures
      - The leakage deck runs to 220 ns and fits the last 20 ns. All 30
        samples then pass, worst 36.7 dB (signoff sim of the leakage
        bench at tt, 30 samples).
+   * - Servo and footer amplifier errors of 4 to 14 mV at the first
+       operating points, and 35 percent more sink current than load current
+       in the servo.
+     - NMOS devices of this kit have a gm/gds of 21 to 54, so the pairs gave
+       a first-stage gain near 30, and the sinks, at a larger drain voltage
+       than their reference, carried more than their ratio.
+     - Longer pairs, sink counts chosen for the sinks' own drain voltage,
+       low-density tail bias VBNL, headers matched in the servo's mirror.
+   * - Servo tails in triode with 0.15 V across them.
+     - The tails ran at the IBIAS diode's density.
+     - VBNL, a 53u diode at 50 uA, for every tail and sink.
+   * - Drains at 0.98 V for 60 ns after the release, and the coupling
+       capacitors charged through RF (wake probe at tt).
+     - The bleeders and the quad turned on before the footer, whose loop
+       waited on biases taken from the heavily loaded VBP.
+     - Loop biases from a light copy N3, bleeder branch switched by VFG,
+       VBP branch raised to 200 uA.
+   * - VLOB kicked to 1 V at the release, and the servo's X1 above VDD.
+     - The LO drivers start from rest low and push about 7.5 pC through the
+       bias resistors into VLOB, which the Miller capacitor passed to X1.
+     - 12 pF on VLOB, and X1 resting at VSS behind a header in power-down,
+       so that the Miller capacitor keeps its running charge.
+   * - VG moved by 50 mV at the release.
+     - The input pairs of the servo and the footer amplifier switch on and
+       draw charge from a micro-power node.
+     - 20 pF on VG inside the gate reference.
+   * - A servo with 6 pF of Miller capacitance settled no faster and had
+       38 degrees of phase margin (stability at tt).
+     - The crossover rose into the VLOB and sense poles.
+     - 5 pF with a second stage of 550 uA and three tails, 58 to 60 degrees.
+   * - VLOB at 0.94 V and the servo out of range at ss_hot.
+     - The second LO stage, a 10u PMOS behind a header, could not drive the
+       third stage, so the drivers swung 0 to 0.46 V.
+     - Second stage doubled, switches 8 units with the drivers scaled.
+       VLOB 0.77 V at ss_hot.
+   * - The sleep state solved with the gates at 7 mV at ss_cold.
+     - Newton failed, and the short pseudo-transient fallback stopped before
+       the gate reference had started, with the 100 nF capacitors pulling
+       the gates.
+     - Operating point hints for the reference and the input nodes, a
+       100 us fallback, and every LO deck woken from the solved sleep state
+       at 5 ns. The sleep solve stops the deck when the gates are below
+       0.2 V.
+   * - At ss_cold the system and no-signal decks stopped on a sleep state
+       solved with the gates at 26 mV, the powerup deck solved VG at 58 mV,
+       the powerdown deck read 11.2 uA and the transfer deck a servo error
+       of 622 mV (the CI run on the drawn core's first commit).
+     - Newton's method fails there from some starts and not from others:
+       the hints, the solver, even the extracted core's wiring capacitors
+       decided it (a 20-deck search, each ending one way or the other).
+       The fallback pseudo-transient then ran for its default 1 us, or
+       100 us with 100 nF being charged through 12 kohm keepers, and ended
+       unsettled.
+     - Every sleep start is solved first with the coupling capacitors at
+       1 nF and a 500 us pseudo-transient in 100 ns steps as the fallback;
+       the run then starts with its 100 nF capacitors precharged to the
+       solved gate voltages by switches closed only at time zero (.ic is
+       ignored by the fallback). The powerup deck solves VG the same way.
+       At ss_cold: sleep gates 0.4632 V, powerdown 0.165 uA, VG solved at
+       0.46264 V against 0.46308 V at the end of the power-up transient
+       (signoff sim of nosignal, powerdown and powerup). At 1 fF the
+       PRE-boosted buffer ended the pseudo-transient at 0.32 V, unsettled,
+       so the solve uses 1 nF.
+   * - The detector rectified the output common mode as signal, and its
+       antenna diodes hardly rectified.
+     - 440 mV of common mode at 4.8 GHz on the outputs; the dpantenna
+       diodes are series-resistance limited above 1.1 GHz.
+     - A Schottky across OUTP and OUTN, a reference that sees only the
+       common mode, dummies against the substrate capacitance.
+   * - Gate reference failures while it was designed: VG spread over 100 mV
+       with an rhigh-only multiplier, narrow diodes tracked badly, the
+       start-up stuck half on, and the zero-current state at ss and -40 C.
+     - rhigh falls 25 percent from -40 to 85 C; narrow devices move
+       differently over process; a weak pull-up lost to its pull-down.
+     - Diode of 0.5u units, part of R1 in rppd, an always-on start-up stack
+       with two pull-down units.
+   * - The gate reference block bench read 6.8 uA of idle supply at
+       ss_cold_bcs (make crossings on the tree of commit 73e4a7a).
+     - Its operating point came from a 3 ms fallback pseudo-transient,
+       which left the 100 nF coupling capacitors charging through the
+       keepers during the idle window.
+     - A 10 ms fallback: 0.25 uA there (design notes, Corner crossings).
+   * - The powerup deck stopped at ss_cold with the time step too small at
+       the coupling capacitor node, once it used trapezoidal integration
+       (signoff sim of powerup at ss_cold while the decks' CPU time was
+       cut).
+     - Not analysed further: trapezoidal integration, unlike gear, has no
+       numerical damping, and this deck starts from 0 V under uic.
+     - The powerup and powerdown decks keep gear.
 
 Detector threshold
 ------------------
@@ -367,19 +346,46 @@ passives at 1.32 V; ff_cold: ff, 1.32 V, -40 C), on the tree of commit
   drawn core reads 65.8 dB at ss_cold (``signoff sim`` of
   signoff/mixer_core.toml). Elsewhere 58.6 to 67.7 dB.
 * gate_reference_block at ss_cold_bcs failed its operating point (time
-  step too small in ngspice's 1 us fallback). With a 3 ms fallback it runs,
-  but its idle supply reads 6.8 uA from 20 to 100 us, against 0.23 uA for
-  the same reference in the powerdown deck at that crossing. Not resolved;
-  it stays in signoff/pending under corner-crossings.
-* transfer: gain 3.2 to 6.7 dB, OP1dB -3.3 to -6.9 dBm at every crossing.
-  At ff_cold the footer sits 12 mV down, 2 mV above its least drop, the
-  narrowest of the VG window; at ff_hot_wcs the supply reads 30.3 mW,
-  above 28 mW, which the specification holds at tt only.
-* powerdown: 0.20 to 1.81 uA (worst ff_hot_wcs), reference phase margin 72
-  to 74 degrees.
-* lo_buffer_block, comparator_block and detector_check_block ran at every
-  crossing; the detector's flip level is -22 to -24 dBm with the baseband
-  off never passing.
+  step too small in ngspice's 1 us fallback). With a 3 ms fallback it ran,
+  but its idle supply read 6.8 uA from 20 to 100 us, against 0.23 uA for
+  the same reference in the powerdown deck at that crossing. Cause: the
+  fallback pseudo-transient left the bench's 100 nF coupling capacitors
+  charging through the 12 kohm keepers (1.2 ms), and the buffer sourced
+  that current in the idle window. Fix: a 10 ms fallback. The bench then
+  reads 0.25 uA at ss_cold_bcs and 0.16 uA at ss_cold, phase margin 73.8
+  and 74.2 degrees, start-up 404 and 31 us (``signoff sim`` of
+  benches/corners/crossings.toml, gate_reference_block, on the tree of
+  this change). Two other fixes failed first: solving the point with the
+  capacitors at 1 nF, and solving it a second time with the gates held at
+  the first VG; each stopped with the time step too small in the start-up
+  stack at ss_cold_bcs or ss_cold.
+* gate_reference_block at the fast corners: its operating point is wrong
+  there, not the reference. Newton fails at ff too, and the fallback
+  pseudo-transient ends with VG above VREF: by 47 mV at ff_hot (0.375
+  against 0.328 V, ``signoff sim`` of signoff/melora.toml at ff_hot), and
+  in ``make crossings`` on the tree of this change by 48 mV at
+  ff_hot_wcs and 22 mV at ff_cold, while at ff_hot_low the start-up
+  figure was not measured (make exits 2). VG overshot while the 100 nF
+  capacitors charged, and with PRE low the buffer sinks only 0.1 to
+  0.2 uA against them, so the point would take about 0.1 s to settle. The
+  start-up run itself, continued to 20 ms at ff_hot, settles at
+  VG = 0.3296 V with VREF = 0.3279 V, as the main decks solve VG there
+  (0.331 V in the transfer deck, 0.326 V in the powerup deck of the CI run
+  on a clean clone of commit 286ae29). The bench's figures at the fast
+  corners that rest on that point (idle supply, load regulation, steps)
+  are therefore not valid. Not resolved; listed in signoff/pending as
+  gate-reference-bench-fast.
+* ``make crossings`` on the tree of this change ran every bench at every
+  crossing again and agrees with the run on 73e4a7a: core_block 58.7 to
+  75.6 dB of LO rejection; transfer gain 3.2 to 6.7 dB, OP1dB -3.3 to
+  -6.9 dBm; at ff_cold the footer sits 12 mV down, 2.0 mV above its least
+  drop, the narrowest of the VG window, and at ff_hot_wcs the supply reads
+  30.3 mW (29.1 mW at ff_cold), above 28 mW, which the specification
+  holds at tt only; powerdown 0.20 to 1.81 uA (worst ff_hot_wcs),
+  reference phase margin 72 to 74 degrees; lo_buffer_block,
+  comparator_block and detector_check_block ran at every crossing, and
+  the detector's flip level is -22 to -24 dBm with the baseband off never
+  passing.
 
 CPU time of the decks
 ---------------------
@@ -416,19 +422,91 @@ core, at tt unless named):
      - 500 ns
      - 0.52
      - 0.70 (ss_cold)
-   * - nosignal
+   * - nosignal (now part of system)
      - 520 ns
      - not built
      - 1.40 (ss_cold)
 
-The extracted core costs about 35 percent. A coarser time step buys
-nothing: at 20 ps the system deck took 811 s and the stability deck 301 s
-against 708 s and 284 s at 10 ps, because the truncation-error control,
-not the step limit, sets the steps. The decks already start from the
-solved sleep state and wake at 5 ns; what is left is set by the
-controller's counts (the detector check ends 495 ns into the no-signal
-deck) and the servo's settling before each window. The CI run named in the
-README gives each deck's CPU time.
+The extracted core costs about 35 percent. At 20 ps the gear decks took
+no less (system 811 s and stability 301 s against 708 s and 284 s at
+10 ps), because the truncation-error control, not the step limit, sets
+their steps. With that, the CI run on a clean clone of commit 286ae29 took
+43 minutes and about 256 CPU minutes against the 30 and 200 aimed at.
+
+What the time went on, read from ngspice's ``rusage all`` in copies of
+the run folders at tt (first 80 ns of the no-signal deck, which ran the
+controller's check then):
+
+* A gear step costs about 6 ms, 85 percent of it in device evaluation
+  (365 PSP transistors and 77 r3_cmc resistors); the matrix solve is a
+  few percent, and KLU against Sparse changed nothing.
+* Any XSPICE event instance in the deck, even one adc_bridge alone with no
+  controller, halves the steps once the core is awake: 8403 accepted
+  points against 5092 without one, 5.2 ps against 12 ps steps, uniform
+  over the clock phase, so not the clock's breakpoints. The controller's
+  outputs, its DEC input and the baseband tone made no difference, and
+  the d_cosim option irreversible=0 made it worse (13270 points). Only the
+  system deck carries the controller; the cause inside ngspice is not
+  found.
+* Trapezoidal integration takes longer steps than gear where the
+  truncation error sets them.
+
+Changes, each compared at the same tree with ``signoff sim`` (new against
+the gear figures of the CI run on 286ae29):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Change
+     - Figures
+     - CPU
+   * - system
+     - trapezoidal
+     - cg 5.227 against 5.220 dB (tt), 5.715 against 5.709 (ss_cold),
+       3.976 against 3.985 (ff_hot); wake, checks the same
+     - 527, 462, 816 s against 829, 762, 1008 s
+   * - no-signal check
+     - moved into the system deck: the tone stops at 560 ns, at a zero,
+       and the check is requested again at 580 ns; the separate deck
+       (520 ns, its own reset and wake) is gone
+     - see below
+     - about 560 to 650 s saved per corner, less about 300 s for the
+       longer system deck
+   * - leakage
+     - trapezoidal, steps up to 15 ps
+     - 35.485 against 35.513 dB (tt, sample 1); 35.517 at 10 ps, 35.420
+       at 20 ps
+     - 85 s against 105 s
+   * - return_loss
+     - trapezoidal, steps up to 20 ps
+     - within 0.2 dB at every corner (worst 16.46 against 16.49 dB, ss_hot)
+     - 263 to 335 s against 359 to 475 s
+   * - stability
+     - none kept
+     - trapezoidal at 20 ps read the servo margin 5.7 degrees lower at
+       ff_hot (52.9 against 58.7; 59.5 at 10 ps), so the step, not the
+       method, moved it; at 10 ps trapezoidal saves nothing
+     - unchanged
+   * - transfer
+     - none kept
+     - trapezoidal read 0.075 dB more gain at ss_cold (5.593 against
+       5.518) and saved nothing; the gain rows keep gear, which reads the
+       lower gain
+     - unchanged
+   * - powerup, powerdown
+     - none kept
+     - trapezoidal stopped the powerup deck at ss_cold with the time step
+       too small at the coupling capacitor node
+     - unchanged
+
+Two more attempts saved nothing and were dropped: requesting the no-signal
+check after ready, so that the detector is off during the wake (553 s
+against 563 s), and a looser truncation tolerance (trtol 20), which ran
+longer than the default. The benches now run longest first, and
+``make signoff`` runs the core's configuration alongside the whole
+circuit's, whose decks fill the cores that the core's three runs leave
+idle. The CI run named in the README gives each deck's CPU time.
 
 LO leakage budget
 -----------------

@@ -106,7 +106,7 @@ Findings of the first review
      - The comparator decides on VDET - VREFD against VTH with two input
        pairs, and the detector filters the beat.
      - system bench, check_pass at every corner (row detector_check), and
-       the no-signal bench (row check_no_signal).
+       its second check with the baseband off (row check_no_signal).
    * - 12
      - A check pulsed with enable samples during wake-up; test mode raised
        TEST_EN without DET_EN.
@@ -160,8 +160,8 @@ Findings of the second review
      - The count is a module parameter. The d_cosim build sets it to zero
        and the system deck says why; the product value is tested in
        Icarus.
-     - system and nosignal benches, which fail if pre rises after reset;
-       tests/ctrl at the product value.
+     - system bench, which fails if pre rises after reset; tests/ctrl at
+       the product value.
    * - 17
      - A step at VG moves two loops and the keeper network at once, and the
        new loops had no rows.
@@ -178,8 +178,9 @@ Findings of the second review
      - Detector rebuilt with a Schottky across the outputs and a reference
        that sees the same common mode. VTH chosen from the flip level at
        each corner and the comparator's 30-sample offset run.
-     - nosignal bench (row check_no_signal); make detector-sweep and make
-       comparator-offset, recorded in the design notes.
+     - system bench, second check with the baseband off (row
+       check_no_signal); make detector-sweep and make comparator-offset,
+       recorded in the design notes.
    * - 19
      - make system CORNER=tt exits 1 on a fresh clone, because
        servo_error_mv was printed with its sign.

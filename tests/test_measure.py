@@ -255,49 +255,63 @@ def test_powerup_garbled_operating_point_fails(tmp_path):
 
 # whole-circuit checks
 
-def check_record(folder, name, done, passed, pre_high=False):
-    time = record(560e-9, 20e-12)
+SYSTEM = {"vdd": 1.2, "abb": 0.05, "ten": 80e-9, "trst": 40e-9, "tbboff": 560e-9}
+
+
+def check_record(folder, passed, passed_off, second_done=True, pre_high=False):
+    """A system record: the first check ends at 545 ns, the second is requested at 585 ns and,
+    when second_done, ends at 825 ns; the tone stops at 560 ns."""
+    time = record(850e-9, 20e-12)
     vdd = 1.2
-    columns = {"time": time, "servo_err": np.zeros_like(time),
+    first = (time > 545e-9) & (time < 585e-9)
+    second = (time > 825e-9) & second_done
+    columns = {"time": time,
+               "vout": 0.1 * np.cos(2 * math.pi * measure.FUSB * time) * (time > 80e-9) * (time < 560e-9),
+               "servo_err": np.zeros_like(time), "vlob": np.full_like(time, 0.6), "v(pd)": np.zeros_like(time),
                "v(pre)": np.where((time > 100e-9) & pre_high, vdd, 0.0),
-               "v(pass)": np.where(time > 500e-9, vdd * passed, 0.0),
-               "v(done)": np.where(time > 500e-9, vdd * done, 0.0)}
-    if name == "nosignal.dat":
-        columns["det_diff"] = np.full_like(time, 1e-5)
-    else:
-        columns.update({"vout": 0.1 * np.cos(2 * math.pi * measure.FUSB * time) * (time > 80e-9),
-                        "vlob": np.full_like(time, 0.6), "v(pd)": np.zeros_like(time),
-                        "gate_cm": np.where(time > 300e-9, 0.402, 0.400)})
-    write(folder, name, columns)
-
-
-@pytest.mark.parametrize("passed", [0, 1])
-def test_nosignal_reads_the_flag(tmp_path, passed):
-    check_record(tmp_path, "nosignal.dat", 1, passed)
-    figures = measure.nosignal(str(tmp_path), {"vdd": 1.2, "trst": 10e-9})
-    assert figures["check_pass"] == passed
-
-
-def test_nosignal_unfinished_check_fails(tmp_path):
-    check_record(tmp_path, "nosignal.dat", 0, 0)
-    with pytest.raises(measure.MeasureError):
-        measure.nosignal(str(tmp_path), {"vdd": 1.2, "trst": 10e-9})
-
-
-def test_nosignal_first_wake_build_fails(tmp_path):
-    check_record(tmp_path, "nosignal.dat", 1, 0, pre_high=True)
-    with pytest.raises(measure.MeasureError):
-        measure.nosignal(str(tmp_path), {"vdd": 1.2, "trst": 10e-9})
+               "v(pass)": vdd * (first * passed + second * passed_off),
+               "v(done)": vdd * (first | second).astype(float),
+               "det_diff": np.where(time > 560e-9, 1e-5, 8e-3),
+               "gate_cm": np.where(time > 300e-9, 0.402, 0.400)}
+    write(folder, "system.dat", columns)
 
 
 def test_system_gain_wake_and_gate_step(tmp_path):
-    check_record(tmp_path, "system.dat", 1, 1)
-    figures = measure.system(str(tmp_path), {"vdd": 1.2, "abb": 0.05, "ten": 80e-9, "trst": 40e-9})
+    check_record(tmp_path, 1, 0)
+    figures = measure.system(str(tmp_path), SYSTEM)
     # 0.1 V peak out for 0.1 V peak of source EMF: 6.02 dB
     assert figures["cg_db"] == pytest.approx(6.02, abs=0.05)
     assert figures["gate_step_mv"] == pytest.approx(2.0, abs=0.01)
     assert figures["wake_ns"] <= 20
     assert figures["check_pass"] == 1
+    assert figures["nosignal_check_pass"] == 0
+    assert figures["nosignal_det_diff_mv"] == pytest.approx(0.01)
+
+
+@pytest.mark.parametrize("passed, passed_off", [(0, 0), (1, 1), (0, 1)])
+def test_system_reads_both_flags(tmp_path, passed, passed_off):
+    check_record(tmp_path, passed, passed_off)
+    figures = measure.system(str(tmp_path), SYSTEM)
+    assert figures["check_pass"] == passed
+    assert figures["nosignal_check_pass"] == passed_off
+
+
+def test_system_unfinished_second_check_fails(tmp_path):
+    check_record(tmp_path, 1, 0, second_done=False)
+    with pytest.raises(measure.MeasureError):
+        measure.system(str(tmp_path), SYSTEM)
+
+
+def test_system_first_wake_build_fails(tmp_path):
+    check_record(tmp_path, 1, 0, pre_high=True)
+    with pytest.raises(measure.MeasureError):
+        measure.system(str(tmp_path), SYSTEM)
+
+
+def test_system_tone_stopping_too_late_fails(tmp_path):
+    check_record(tmp_path, 1, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.system(str(tmp_path), dict(SYSTEM, tbboff=820e-9))
 
 
 # detector load

@@ -82,11 +82,13 @@ istepref 0 xdut.vref pwl(0 0 {tstep} 0 {tstep+1n} {istep})
 save vg vdd bbp dm1 xdut.vref xdut.nb xdut.pb xdut.drive xdut.mirror xdut.tail vsupply#branch
 
 * solve the operating point with PRE low and no load
-* Where Newton fails (ss, -40 C), the fallback is a 3 ms pseudo-transient in 100 ns steps;
-* ngspice's default of 1 us stopped with its time step too small at ss_cold_bcs, and 500 us
-* left the reference drawing 46 uA on average over the next 80 us there.
+* Where Newton fails (ss, -40 C), the fallback is a 10 ms pseudo-transient in 100 ns steps;
+* ngspice's default of 1 us stopped with its time step too small at ss_cold_bcs, 500 us left
+* the reference drawing 46 uA on average over the next 80 us there, and 3 ms left the 100 nF
+* coupling capacitors charging through the 12 kohm keepers (1.2 ms), so that the buffer read
+* 6.8 uA of supply in the idle-current window of step 2.
 echo step 1 of 5: operating point
-optran 0 0 0 100n 3m 0
+optran 0 0 0 100n 10m 0
 op
 let vg_op = v(vg)
 let vg_minus_vgs_m1_mv = (v(vg) - v(dm1)) * 1e3

@@ -100,7 +100,9 @@ notes; the decks solve it as the design notes describe (Design failures).
 
 What is not built yet stands in signoff/pending, which CI prints: the
 real-number model and the controller bench around it, the OpenROAD flow,
-the two planted faults that come with them, and the datasheet.
+the two planted faults that come with them, and the datasheet. The list
+also holds one open fault of a design bench outside CI: the gate reference
+block bench solves a wrong operating point at the fast corners.
 
 ## Using it
 
@@ -113,7 +115,7 @@ prints.
 
 | Command | What it does |
 |---|---|
-| `make system` | Builds the controller for co-simulation and runs the whole-circuit bench at tt (`CORNER=ss_cold` for another corner), printing its figures. |
+| `make system` | Builds the controller for co-simulation and runs the whole-circuit bench at tt (`CORNER=ss_cold` for another corner), printing its figures: gain and wake-up, and the detector check with the tone and again with the baseband off. |
 | `make test` | Builds everything (the controller and the drawn core), runs the unit and controller tests, runs `signoff run` on signoff/mixer_core.toml and signoff/melora.toml at every corner, and prints the pending list. This is what CI runs. |
 | `make layout` | Draws the core with Magic and extracts it into build/layout; its DRC and LVS run in `signoff run signoff/mixer_core.toml`. |
 | `make detector-sweep`, `make comparator-offset`, `make crossings` | Design runs outside CI, recorded in the design notes. |
