@@ -470,9 +470,11 @@ the gear figures of the CI run on 286ae29):
      - moved into the system deck: the tone stops at 560 ns, at a zero,
        and the check is requested again at 580 ns; the separate deck
        (520 ns, its own reset and wake) is gone
-     - see below
-     - about 560 to 650 s saved per corner, less about 300 s for the
-       longer system deck
+     - at ss_cold: first check passes, second fails, detector difference
+       -0.02 mV over its sampling; gain, wake and servo error as the
+       560 ns deck
+     - the two decks took 6189 s over four corners in the CI run on
+       286ae29 (gear), the merged deck 3521 s in the CI run on 10fe8bf
    * - leakage
      - trapezoidal, steps up to 15 ps
      - 35.485 against 35.513 dB (tt, sample 1); 35.517 at 10 ps, 35.420
@@ -506,7 +508,13 @@ against 563 s), and a looser truncation tolerance (trtol 20), which ran
 longer than the default. The benches now run longest first, and
 ``make signoff`` runs the core's configuration alongside the whole
 circuit's, whose decks fill the cores that the core's three runs leave
-idle. The CI run named in the README gives each deck's CPU time.
+idle.
+
+The CI run on a clean clone of commit 10fe8bf with all of these took
+1622 s of wall time and 10 996 CPU seconds of decks (183 minutes, both
+configurations and the planted faults' runs), against 2604 s and 15 326 s
+on 286ae29; the README gives each bench's share. The LO leakage row's worst
+sample reads 33.96 dB there against 34.01 dB before.
 
 LO leakage budget
 -----------------

@@ -90,9 +90,10 @@ Findings of the first review
      - serious
      - Benches merged as planned, shared stimulus, each deck prints cpu_s,
        and the decks open their windows soon after the servo settles.
-     - CPU time of each bench in the README. The CI run it names took 43
-       minutes of wall time and about 256 CPU minutes on 8 cores, over the
-       30 and 200 aimed at; not met yet.
+     - CPU time of each bench in the README. The CI run it names (clean
+       clone of 10fe8bf) took 27 minutes of wall time and 183 CPU minutes
+       of decks on 8 cores, within the 30 and 200 aimed at; the run on
+       286ae29 before the decks were cut took 43 and about 256.
    * - 10
      - ss_cold: with a short-channel pair VLOB must exceed the supply.
      - serious
