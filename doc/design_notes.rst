@@ -284,6 +284,13 @@ Design failures
      - Not analysed further: trapezoidal integration, unlike gear, has no
        numerical damping, and this deck starts from 0 V under uic.
      - The powerup and powerdown decks keep gear.
+   * - The gate reference block bench solved VG 22 to 48 mV above VREF at
+       the fast corners (make crossings on the tree of commit 10fe8bf).
+     - Newton fails there and the fallback pseudo-transient ended with VG
+       still falling through the 100 nF capacitors, which the buffer sinks
+       at only 0.1 to 0.2 uA with PRE low.
+     - A second Newton solve from the fallback's end where VG is more than
+       10 mV from VREF (design notes, Corner crossings).
 
 Detector threshold
 ------------------
@@ -359,22 +366,27 @@ passives at 1.32 V; ff_cold: ff, 1.32 V, -40 C), on the tree of commit
   capacitors at 1 nF, and solving it a second time with the gates held at
   the first VG; each stopped with the time step too small in the start-up
   stack at ss_cold_bcs or ss_cold.
-* gate_reference_block at the fast corners: its operating point is wrong
-  there, not the reference. Newton fails at ff too, and the fallback
-  pseudo-transient ends with VG above VREF: by 47 mV at ff_hot (0.375
-  against 0.328 V, ``signoff sim`` of signoff/melora.toml at ff_hot), and
-  in ``make crossings`` on the tree of this change by 48 mV at
-  ff_hot_wcs and 22 mV at ff_cold, while at ff_hot_low the start-up
-  figure was not measured (make exits 2). VG overshot while the 100 nF
-  capacitors charged, and with PRE low the buffer sinks only 0.1 to
-  0.2 uA against them, so the point would take about 0.1 s to settle. The
-  start-up run itself, continued to 20 ms at ff_hot, settles at
-  VG = 0.3296 V with VREF = 0.3279 V, as the main decks solve VG there
-  (0.331 V in the transfer deck, 0.326 V in the powerup deck of the CI run
-  on a clean clone of commit 286ae29). The bench's figures at the fast
-  corners that rest on that point (idle supply, load regulation, steps)
-  are therefore not valid. Not resolved; listed in signoff/pending as
-  gate-reference-bench-fast.
+* gate_reference_block at the fast corners solved a wrong operating point.
+  Newton fails at ff too, and the fallback pseudo-transient ended with VG
+  above VREF: by 47 mV at ff_hot (0.375 against 0.328 V, ``signoff sim``
+  of signoff/melora.toml at ff_hot), and in ``make crossings`` on the tree
+  of commit 10fe8bf by 48 mV at ff_hot_wcs and 22 mV at ff_cold, while at
+  ff_hot_low the start-up figure was not measured (make exits 2). VG had
+  overshot while the 100 nF capacitors charged, and with PRE low the
+  buffer sinks only 0.1 to 0.2 uA against them, so the point would take
+  about 0.1 s to settle; the start-up run itself, continued to 20 ms at
+  ff_hot, settles at VG = 0.3296 V with VREF = 0.3279 V, as the main
+  decks solve VG there. Fix: where VG is more than 10 mV from VREF after
+  the first solve, Newton is started again from its end, which finds the
+  settled point (an unconditional second solve failed at ss_cold_bcs).
+  The bench then measures at every locked corner and every crossing
+  (``signoff sim`` of each corner on the tree of this change): idle supply
+  0.16 to 0.41 uA, VG 0.4 to 2.1 mV above VREF, phase margin 72.0 to 74.2
+  degrees. Its start-up from a supply ramp with PRE low takes 4 us
+  (ff_cold) to 3.0 ms (ss_hot), 1.5 to 2.2 ms at the hot fast corners;
+  the product's first power-up runs with PRE high, which the powerup deck
+  covers (first_wake_charge). ``make crossings`` as a whole was not run
+  again after this fix.
 * ``make crossings`` on the tree of this change ran every bench at every
   crossing again and agrees with the run on 73e4a7a: core_block 58.7 to
   75.6 dB of LO rejection; transfer gain 3.2 to 6.7 dB, OP1dB -3.3 to

@@ -107,9 +107,7 @@ decks solve it as the design notes describe (Design failures).
 
 What is not built yet stands in signoff/pending, which CI prints: the
 real-number model and the controller bench around it, the OpenROAD flow,
-the two planted faults that come with them, and the datasheet. The list
-also holds one open fault of a design bench outside CI: the gate reference
-block bench solves a wrong operating point at the fast corners.
+the two planted faults that come with them, and the datasheet.
 
 ## Using it
 
