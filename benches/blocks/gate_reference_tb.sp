@@ -91,30 +91,34 @@ echo step 1 of 5: operating point
 optran 0 0 0 100n 10m 0
 op
 
-* solve again from that point where VG is not settled on VREF
+* start the later operating points from this one, and solve again where VG is not on VREF
 * At the fast corners the fallback ended with VG 22 to 48 mV above VREF: VG overshot while the
 * 100 nF capacitors charged, and with PRE low the buffer sinks only 0.1 to 0.2 uA. Newton
 * started from the fallback's end finds the settled point there. Where VG already follows VREF
 * the point is kept, because at ss_cold_bcs the second solve fails (time step too small in the
-* start-up stack) from the first one's end.
-let vg_gap = abs(v(vg) - v(xdut.vref))
-if vg_gap gt 0.01
+* start-up stack) from the first one's end. The loop makes at most two more solves.
+repeat 2
   let hint_vg = v(vg)
   let hint_nb = v(xdut.nb)
   let hint_pb = v(xdut.pb)
   let hint_drive = v(xdut.drive)
   let hint_mirror = v(xdut.mirror)
   let hint_tail = v(xdut.tail)
-  echo VG is $&vg_gap V from VREF after the first solve, solved again
   alterparam hint_vg = $&hint_vg
   alterparam hint_nb = $&hint_nb
   alterparam hint_pb = $&hint_pb
   alterparam hint_drive = $&hint_drive
   alterparam hint_mirror = $&hint_mirror
   alterparam hint_tail = $&hint_tail
+  let vg_gap = abs(v(vg) - v(xdut.vref))
+  if vg_gap le 0.01
+    break
+  end
+  echo VG is $&vg_gap V from VREF, solved again
   reset
   op
 end
+
 let vg_op = v(vg)
 let vg_minus_vgs_m1_mv = (v(vg) - v(dm1)) * 1e3
 let vref_op = v(xdut.vref)
@@ -125,19 +129,6 @@ set vref_op = $&vref_op
 set vdd_level = $&vdd_level
 set vg_minus_vgs_m1_mv = $&vg_minus_vgs_m1_mv
 set vg_op_running = $&vg_op_running
-
-* start the later operating points from this one
-let hint_nb = v(xdut.nb)
-let hint_pb = v(xdut.pb)
-let hint_drive = v(xdut.drive)
-let hint_mirror = v(xdut.mirror)
-let hint_tail = v(xdut.tail)
-alterparam hint_vg = $&vg_op
-alterparam hint_nb = $&hint_nb
-alterparam hint_pb = $&hint_pb
-alterparam hint_drive = $&hint_drive
-alterparam hint_mirror = $&hint_mirror
-alterparam hint_tail = $&hint_tail
 
 * load VG and step the reference with PRE low
 echo step 2 of 5: idle current, load regulation and reference step, PRE low
