@@ -517,10 +517,13 @@ the gear figures of the CI run on 286ae29):
 Two more attempts saved nothing and were dropped: requesting the no-signal
 check after ready, so that the detector is off during the wake (553 s
 against 563 s), and a looser truncation tolerance (trtol 20), which ran
-longer than the default. The benches now run longest first, and
-``make signoff`` runs the core's configuration alongside the whole
-circuit's, whose decks fill the cores that the core's three runs leave
-idle.
+longer than the default. Listing the benches longest first in
+signoff/melora.toml changed nothing: in the CI run on 10fe8bf the runs
+started in the order of the rows in the locked limits (system, transfer,
+leakage, return_loss, powerdown, stability, powerup), so the listing was
+put back. ``make signoff`` runs the core's configuration alongside the
+whole circuit's, whose decks fill the cores that the core's three runs
+leave idle.
 
 The CI run on a clean clone of commit 10fe8bf with all of these took
 1622 s of wall time and 10 996 CPU seconds of decks (183 minutes, both
