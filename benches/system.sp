@@ -50,6 +50,9 @@ VTE TEST_EN 0 0
 
 .control
 * run from the supply ramp
+* ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device; xtrtol keeps the default
+* that every other deck runs at (design notes, CPU time of the decks)
+set xtrtol=7
 save v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vg) v(xdut.vlob) v(pd) v(pre) v(ready) v(pass) v(done) v(det_en) v(bbp) v(bbn) v(xdut.vdet) v(xdut.vrefd)
 tran 10p 850n 0 10p
 linearize v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vg) v(xdut.vlob) v(pd) v(pre) v(ready) v(pass) v(done) v(bbp) v(bbn) v(xdut.vdet) v(xdut.vrefd)

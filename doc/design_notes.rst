@@ -458,8 +458,15 @@ controller's check then):
   over the clock phase, so not the clock's breakpoints. The controller's
   outputs, its DEC input and the baseband tone made no difference, and
   the d_cosim option irreversible=0 made it worse (13270 points). Only the
-  system deck carries the controller; the cause inside ngspice is not
-  found.
+  system deck carries the controller. The cause, found later: ngspice
+  lowers the truncation tolerance trtol from its default of 7 to 1 in any
+  deck that holds an XSPICE device (its log says "Reducing trtol to 1 for
+  xspice 'A' devices"), and a .option trtol in the deck does not undo it;
+  the variable xtrtol does. A small deck (a diode and two RC poles driven
+  at 2.4 GHz, trapezoidal, steps up to 100 ps) took 541 accepted and 93
+  rejected steps alone, and 1338 and 681 with any one code model added (an
+  adc_bridge on a fixed level, a gain block or a d_source), the same as
+  the deck alone with trtol 1.
 * Trapezoidal integration takes longer steps than gear where the
   truncation error sets them.
 
@@ -514,6 +521,26 @@ the gear figures of the CI run on 286ae29):
        too small at the coupling capacitor node
      - unchanged
 
+With the cause found, the system deck sets xtrtol to 7, so that it runs
+at the truncation tolerance of every other deck. ``signoff sim`` of the
+system deck at the four corners on the tree of commit f39e670 with that
+one line read (against the CI run on f39e670): conversion gain 5.204
+against 5.227 dB (tt), 5.691 against 5.715 (ss_cold), 2.934 against 2.960
+(ss_hot), 3.956 (ff_hot); wake 40 to 65 ns as before; servo error 1.17
+against 1.16 mV (ss_hot); both checks as before (the first passes, the
+one with the baseband off fails). Each run took 1227 to 1326 CPU seconds
+on a machine that ran the other decks about twice as slowly as the CI
+run on f39e670 did (leakage sample 1 at tt: see below). In the first
+250 ns of the deck at tt on that machine, the deck with the controller
+took 482 CPU seconds, 31 129 accepted and 7523 rejected steps, and the
+same deck with the controller replaced by fixed sources took 337 s,
+25 330 and 41.
+
+One more attempt failed and was dropped: the leakage deck stopped at
+130 ns in place of 160 ns (measuring over 110 to 130 ns) left the servo
+outside its 2 mV guard in 9 of 20 samples at tt (-5.65 mV at sample 5),
+so the deck keeps 160 ns.
+
 Two more attempts saved nothing and were dropped: requesting the no-signal
 check after ready, so that the detector is off during the wake (553 s
 against 563 s), and a looser truncation tolerance (trtol 20), which ran
@@ -530,6 +557,15 @@ The CI run on a clean clone of commit 10fe8bf with all of these took
 configurations and the planted faults' runs), against 2604 s and 15 326 s
 on 286ae29; the README gives each bench's share. The LO leakage row's worst
 sample reads 33.96 dB there against 34.01 dB before.
+
+The CI run on a clean clone of commit f39e670, whose decks are the same as
+those of 10fe8bf, took 1919 s of wall time and 12 662 CPU seconds of decks
+(211 minutes), over the 30 and 200 minutes aimed at. Every bench took more
+CPU time than in the run on 10fe8bf, from 4 percent (powerup) to 34
+percent (powerdown), and every row read the same figure, so the difference
+is the machine's speed, not the work. The aim holds on the runs on 10fe8bf,
+3477bf4 and e424d62 (1622, 1575 and 1649 s) and is missed on this one by
+two minutes; no further cut was made.
 
 LO leakage budget
 -----------------
