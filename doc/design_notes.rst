@@ -567,6 +567,18 @@ is the machine's speed, not the work. The aim holds on the runs on 10fe8bf,
 3477bf4 and e424d62 (1622, 1575 and 1649 s) and is missed on this one by
 two minutes; no further cut was made.
 
+The CI run on a clean clone of commit 65b685e, the first with the system
+deck at trtol 7, took 3740 s of wall time and 25 397 CPU seconds of decks
+(423 minutes), far over the aim, on a machine about twice as slow: the
+decks that did not change took 1.7 to 2.5 times their CPU time in the run
+on f39e670, and leakage sample 1 at tt took 174 s against the 85 s above.
+The system deck took 1.5 times (5956 against 3898 s), so against the other
+decks it took about a third less. Its rows read as the four-corner
+``signoff sim`` above (gain 5.204 dB at tt, 2.934 dB at ss_hot; servo
+error 1.17 mV), and every other row read the same figure as on f39e670.
+No scaled figure stands in for a run: the aim of 30 minutes was last met
+by a run on 10fe8bf, 3477bf4 and e424d62.
+
 LO leakage budget
 -----------------
 
