@@ -95,24 +95,25 @@ The run above is the one that `.ci/run` made on a clean clone of commit
 minutes) of wall time. Its decks, both configurations and the planted
 faults' runs included, took 25 397 CPU seconds (423 minutes, the table
 above); signoff's extraction, LVS and DRC took 35 s more by its log, and
-the layout build and controller tests before them are not timed apart. Both miss what this stage
-aims at (30 minutes of wall time, 200 CPU minutes) on this run, and by
-the machine: every deck that did not change since the CI run on a clean
-clone of commit f39e670 (1919 s, 12 662 CPU seconds) took 2.0 to 2.5
-times its CPU time there (1.7 for the powerdown deck's planted-fault
-runs), and the same leakage sample at tt took 174 CPU
-seconds on this machine against 85 s when the design notes recorded it.
-The system deck, the one deck that changed, took 5956 CPU seconds against
-3898 s, 1.5 times: it now keeps ngspice's default truncation tolerance,
-which the controller's XSPICE devices had lowered to 1 (design notes, CPU
-time of the decks). Earlier CI runs on a faster machine met the aim
-(10fe8bf: 1622 s and 10 996 CPU seconds). The system, leakage and return-loss
-decks integrate with the trapezoidal rule, the leakage and return-loss
-decks take longer steps, and the detector check with the baseband off
-runs inside the system deck; the design notes compare each change with
-the gear figures it replaced. At ss_cold every deck reaches its operating point
-through ngspice's pseudo-transient fallback, which signoff notes; the
-decks solve it as the design notes describe (Design failures).
+the layout build and controller tests before them are not timed apart.
+Both miss what this stage aims at (30 minutes of wall time, 200 CPU
+minutes) on this run, and by the machine: every deck that did not change
+since the CI run on a clean clone of commit f39e670 (1919 s, 12 662 CPU
+seconds) took 2.0 to 2.5 times its CPU time there (1.7 for the powerdown
+deck's planted-fault runs), and the same leakage sample at tt took 174
+CPU seconds on this machine against 85 s when the design notes recorded
+it. The system deck, the one deck that changed, took 5956 CPU seconds
+against 3898 s, 1.5 times: it now keeps ngspice's default truncation
+tolerance, which the controller's XSPICE devices had lowered to 1
+(design notes, CPU time of the decks). Earlier CI runs on a faster
+machine met the aim (10fe8bf: 1622 s and 10 996 CPU seconds). The
+system, leakage and return-loss decks integrate with the trapezoidal
+rule, the leakage and return-loss decks take longer steps, and the
+detector check with the baseband off runs inside the system deck; the
+design notes compare each change with the gear figures it replaced. At
+ss_cold every deck reaches its operating point through ngspice's
+pseudo-transient fallback, which signoff notes; the decks solve it as
+the design notes describe (Design failures).
 
 What is not built yet stands in signoff/pending, which CI prints: the
 real-number model and the controller bench around it, the OpenROAD flow,
