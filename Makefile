@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all ctrl layout layout-png system bench detector-sweep comparator-offset crossings unit ctrl-test signoff pending test clean
+.PHONY: all ctrl layout layout-png system bench detector-sweep comparator-offset crossings model-records unit ctrl-test signoff pending test clean
 
 all: ctrl layout
 
@@ -53,6 +53,17 @@ crossings: ctrl
 	    gate_reference_block detector_check_block transfer powerdown --corner $(CROSSINGS) \
 	    --out build/signoff/crossings > build/crossings.txt 2>&1; status=$$?; \
 	    cat build/crossings.txt; exit $$status
+
+# model records too long for CI: the model characterised at one corner, then a full input
+# sweep and 200 bursts in Icarus, written to doc/model_records.rst
+RECORDS := build/signoff/records/spec/model/$(CORNER)
+model-records: ctrl layout
+	signoff sim -j 1 $(CONFIG) model --corner $(CORNER) --out build/signoff/records
+	@mkdir -p build/records
+	iverilog -g2012 -o build/records/model_records.vvp model/melora_model.sv benches/model_records_tb.sv
+	vvp -N build/records/model_records.vvp +melora_params=$(RECORDS)/melora_model.params > build/records/model_records.log
+	$(PYTHON) doc/model_records.py build/records/model_records.log $(RECORDS) $(CORNER) > build/records/model_records.rst
+	cp build/records/model_records.rst doc/model_records.rst
 
 # drawn core, built from its script; Magic leaves the resistor markers out, so they are added,
 # and the extracted fingers are regrouped into the schematic's units for simulation

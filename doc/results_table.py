@@ -19,8 +19,11 @@ def cpu_table(run, label=""):
     """CPU seconds of every deck run under a run folder, from the cpu_s line that each deck
     prints: the rows' runs, then each planted fault's runs under the fault's name."""
     rows = []
+    # the model bench is a command whose log carries its deck's cpu_s line
     patterns = [(os.path.join(run, "spec", "*", "*", "run.log"), None),
-                (os.path.join(run, "faults", "*", "run", "spec", "*", "*", "run.log"), "fault")]
+                (os.path.join(run, "spec", "model", "*", "command.log"), None),
+                (os.path.join(run, "faults", "*", "run", "spec", "*", "*", "run.log"), "fault"),
+                (os.path.join(run, "faults", "*", "run", "spec", "model", "*", "command.log"), "fault")]
     for pattern, kind in patterns:
         for log in sorted(glob.glob(pattern)):
             parts = log.split(os.sep)
@@ -80,7 +83,7 @@ def main():
     lines += [
 
              "CPU time of the decks of both configurations, the planted faults' runs included, from the "
-             "cpu_s line each deck prints (extraction, DRC, LVS and the controller tests are not in it):", "",
+             "cpu_s line each deck prints (extraction, DRC, LVS, the controller's Icarus runs, the model's Icarus run and the OpenROAD flow are not in it):", "",
              "| Bench | Runs | CPU time (s) |", "|---|---|---|"]
     for bench, (total, runs) in sorted(cpu.items()):
         lines.append(f"| {bench} | {runs} | {total:.0f} |")

@@ -1,0 +1,411 @@
+Melora datasheet
+================
+
+Melora is a 2.4 GHz double-balanced up-conversion mixer for the transmit path
+of a duty-cycled low-power radio on IHP SG13G2. A resistive-feedback
+common-source pair with PMOS current bleeding takes the 50 MHz baseband, and a
+switching quad commutates its current at the LO into an off-core LC load and
+the 100 ohm differential load, which gives the upper sideband at 2.45 GHz. The
+mixer wakes from power-down within 200 ns, so your radio can sleep between
+packets. A SystemVerilog controller sequences power-down and wake-up and
+checks the output in production test through an envelope detector and a latch
+comparator. The mixer core is drawn, and the other blocks are SPICE schematics
+on the kit's sg13_lv devices, resistors and MIM capacitors.
+
+Ports
+-----
+
+The analog top level is the subcircuit ``melora`` in circuits/melora.sp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - Supply and ground.
+   * - BBP, BBN
+     - input
+     - Baseband, about 50 ohm per side. The inputs bias themselves at the
+       gate reference voltage VG, so you must AC-couple them.
+   * - LOP, LON
+     - input
+     - LO, differential sine. The inputs are AC-coupled on chip.
+   * - OUTP, OUTN
+     - output
+     - RF output. Each pin sits at VDD through the load inductor.
+   * - IBIAS
+     - input
+     - Reference current into the pin. The pin opens in power-down and
+       then takes only leakage.
+   * - VTH
+     - input
+     - Detector threshold voltage, relative to VSS.
+   * - CLK
+     - input
+     - Comparator clock.
+   * - PD
+     - input
+     - Power-down, active high.
+   * - PRE
+     - input
+     - First-wake precharge, active high. It bypasses the gate keepers
+       and boosts the gate reference while the input coupling capacitors
+       charge.
+   * - DET_EN
+     - input
+     - Detector and comparator enable, active high.
+   * - TEST_EN
+     - input
+     - Routes the detector voltage VDET to ATEST, active high.
+   * - DEC
+     - output
+     - Comparator decision, high when VDET - VREFD exceeds VTH.
+   * - ATEST
+     - output
+     - Detector voltage VDET on the DC test pin.
+
+The controller is the module ``melora_ctrl`` in rtl/melora_ctrl.sv. It drives
+PD, PRE, DET_EN and TEST_EN of the analog top level and reads DEC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 100 MHz clock, the same clock as CLK.
+   * - rst_n
+     - input
+     - Asynchronous reset, active low.
+   * - enable
+     - input
+     - Mixer on request.
+   * - check
+     - input
+     - Detector check request. Hold it high until done rises.
+   * - test_mode
+     - input
+     - Detector on and routed to ATEST while the mixer is enabled.
+   * - dec
+     - input
+     - Comparator decision, from DEC.
+   * - pd, pre, det_en, test_en
+     - output
+     - To PD, PRE, DET_EN and TEST_EN.
+   * - ready
+     - output
+     - High once the wake-up count has elapsed after enable.
+   * - pass
+     - output
+     - Result of the last detector check, 1 when it passed.
+   * - done
+     - output
+     - High once a detector check has finished. pass and done hold until
+       the next check request or reset.
+
+The parameter ``FIRST_WAKE_CYCLES`` of the controller sets the first-wake
+count. Keep its default of 100000 in your chip.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Quantity
+     - Value
+   * - Supply
+     - 1.08 to 1.32 V, 1.2 V nominal, one supply
+   * - Temperature
+     - -40 to 85 C
+   * - LO
+     - 2.4 GHz differential sine, 0.3 V peak per side from 50 ohm per side
+   * - Baseband
+     - 50 MHz tone from a 100 ohm differential source, AC-coupled off chip
+       with 100 nF per side
+   * - Output
+     - Upper sideband at 2.45 GHz into the LC load and 100 ohm differential
+   * - LC load
+     - Center-tapped inductor to VDD, 3.65 nH per side with Q of 8, and a
+       0.5 pF MIM tuning capacitor across the outputs. It stays outside the
+       core.
+   * - IBIAS
+     - 50 uA from a PMOS current mirror on the supply
+   * - CLK
+     - 100 MHz
+   * - VTH
+     - 6 mV
+
+Every figure in the results is taken at the four corners below. The
+resistors, capacitors and bipolar devices follow the process corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+   * - tt
+     - typical
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.08 V
+     - -40 C
+     - worst case (wcs)
+   * - ss_hot
+     - slow
+     - 1.08 V
+     - 85 C
+     - worst case (wcs)
+   * - ff_hot
+     - fast
+     - 1.32 V
+     - 85 C
+     - best case (bcs)
+
+Using the mixer
+---------------
+
+Connections
+~~~~~~~~~~~
+
+Couple the baseband source to BBP and BBN through 100 nF per side. Connect
+the LC load and the 100 ohm differential load between OUTP and OUTN, with the
+inductor's center tap at VDD. Drive the LO directly into LOP and LON.
+
+Feed IBIAS with 50 uA from the output of a PMOS current mirror on the supply.
+The pin opens in power-down, so the mirror output must tolerate an open load
+and stop its current there. The current that IBIAS takes in power-down counts
+as power-down current of the mixer.
+
+Drive VTH with 6 mV relative to VSS. The pin drives only transistor gates and
+a 0.6 pF filter capacitor. Run CLK and the controller's clk from the same
+100 MHz clock.
+
+Power-up and reset
+~~~~~~~~~~~~~~~~~~
+
+Hold rst_n low while the supply comes up. After reset the controller holds PD
+and PRE high for 100000 clocks, which is 1 ms at 100 MHz. During this period
+the gate reference charges the off-chip coupling capacitors to VG through the
+bypassed keepers. An enable that arrives during the first-wake period is
+served when the period ends, and the ready output never rises before then.
+The first-wake charge row of the results gives the time that the gates take
+to reach VG within 1 mV at each corner.
+
+The gate reference stays on in power-down and holds the inputs at VG, so the
+capacitors keep their charge through any length of sleep. Only the first
+wake after a reset needs the first-wake period.
+
+Enable and wake-up
+~~~~~~~~~~~~~~~~~~
+
+Raise enable to start the mixer. The controller lowers PD on the next clock
+and raises ready 20 clocks later. The gain is within 1 dB of its final value
+well before ready rises (the wake-up row of the results).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 45 20
+
+   * - Event
+     - Controller action
+     - Clocks
+   * - Reset released
+     - PD and PRE held high
+     - 100000
+   * - enable raised
+     - PD falls
+     - 1
+   * - PD low
+     - ready rises after the count
+     - 20
+   * - check raised with ready high
+     - DET_EN rises, the detector settles
+     - 8
+   * - Detector settled
+     - DEC sampled, pass latched when at least 14 samples are high, done
+       rises
+     - 16
+   * - enable lowered
+     - DET_EN, TEST_EN and ready fall, then PD rises
+     - 1 to 2
+
+Lower enable to power the mixer down. The controller first drops DET_EN and
+raises PD a clock later, so the detector is never enabled with the analog
+blocks asleep. The LO may keep running in power-down.
+
+Detector check
+~~~~~~~~~~~~~~
+
+The detector check confirms in production test that the mixer delivers an
+output. Keep the baseband tone on, raise check and hold it until done rises.
+The controller waits for ready, enables the detector for 8 clocks to settle,
+samples DEC on the next 16 clocks and latches pass when at least 14 samples
+are high. Read pass once done is high. To run another check, lower check and
+raise it again, which clears pass and done. If enable falls during a check,
+the check is abandoned and runs again after the next wake-up while check
+stays high.
+
+The comparator decides on each clock whether VDET - VREFD exceeds VTH. VREFD
+comes from a matched reference diode without signal, so the threshold does not
+carry the diode's temperature drift. VTH therefore sets the output level above
+which the check passes. With VTH at 6 mV the check passes at the nominal
+output and fails with the baseband off (the two detector check rows of the
+results). The detector plot shows the model's flip level at each corner, and
+the design notes (Detector threshold) give its margin to a mixer at the
+specification's least gain. The check is verified only with VTH at 6 mV.
+
+Test mode
+~~~~~~~~~
+
+Raise test_mode while the mixer is enabled to enable the detector and route
+VDET to ATEST through a transmission gate. ATEST then reads VREFD plus the
+detected signal, as a DC voltage that your tester can measure. The benches
+load ATEST with 5 pF. Test mode ends when test_mode or enable falls.
+
+Results
+-------
+
+The table below is generated by doc/datasheet.py from the folder of a signoff
+run (``python3 doc/datasheet.py build/signoff/melora``). A row run at one
+corner says so, and the LO leakage row gives the worst of its mismatch
+samples. The From column names what each figure was simulated on. Only the
+mixer core is drawn and extracted, so a whole-circuit figure comes from the
+extracted core with the other blocks from their schematics, with estimated
+wire loads. The model's row compares the model with the transistors, the
+controller's logic rows come from Icarus Verilog, and its flow rows from the
+OpenROAD flow.
+
+.. results: generated by doc/datasheet.py from a signoff run; do not edit by hand
+
+The table has not been generated yet.
+
+.. end results
+
+Real-number model
+-----------------
+
+The module ``melora_model`` in model/melora_model.sv models the mixer for chip
+simulations in SystemVerilog. It works on amplitudes rather than waveforms.
+The upper sideband follows the source amplitude through a Rapp compression law
+set by the small-signal gain, the output 1 dB compression point and a
+smoothness. After each power-down release the output rises with an
+exponential envelope whose time constant gives the measured wake-up time. The
+LO at the output is a constant amplitude while the mixer runs. The detector
+voltage is ``det_gain`` times the square of the output amplitude, and the
+comparator decides on each rising clock while DET_EN is high, 0.3 ns after
+the edge. The model holds the mixer off while PD or PRE is high. It models no
+return loss, supply current, mismatch or supply change within a corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Type
+     - Description
+   * - bb_amp
+     - real input
+     - Baseband source amplitude, differential peak in V, of the 100 ohm
+       source
+   * - pd, pre, det_en, test_en, clk
+     - logic input
+     - As PD, PRE, DET_EN, TEST_EN and CLK
+   * - vth
+     - real input
+     - Detector threshold in V
+   * - usb_amp
+     - real output
+     - Upper sideband at the output, differential peak in V into 100 ohm
+   * - lo_amp
+     - real output
+     - LO at the output, differential peak in V
+   * - vdet
+     - real output
+     - Detector voltage above VREFD in V, zero while DET_EN is low
+   * - atest
+     - real output
+     - ATEST in V, zero while TEST_EN is low
+   * - dec
+     - logic output
+     - Comparator decision
+
+The model reads its parameters from a text file with one name and value on
+each line. The model bench of a signoff run writes this file for every corner
+as spec/model/CORNER/melora_model.params in the run folder. The bench runs its
+own transistor deck at the corner, fits the compression law to every other
+input level and the top one, and checks the model in Icarus on the levels
+between them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Parameter
+     - Meaning
+   * - gain_db
+     - Small-signal conversion gain in dB
+   * - op1db_dbm
+     - Output 1 dB compression point in dBm into 100 ohm
+   * - smoothness
+     - Smoothness of the Rapp law
+   * - wake_ns
+     - Time from the release to within 1 dB of the final output in ns
+   * - lo_leak_v
+     - LO at the output in V peak
+   * - det_gain
+     - Detector voltage over the square of the output amplitude in 1/V
+   * - vrefd_v
+     - Reference diode voltage VREFD in V
+
+Name the file with a plusarg when you run your chip simulation:
+
+.. code-block:: sh
+
+   iverilog -g2012 -o chip.vvp model/melora_model.sv rtl/melora_ctrl.sv your_chip_tb.sv
+   vvp -N chip.vvp +melora_params=build/signoff/melora/spec/model/tt/melora_model.params
+
+The model stops the simulation when the plusarg is missing or the file lacks
+a parameter. Use the file of the corner that you simulate. The model's row of
+the results gives its agreement with the transistors on conversion gain at
+each corner.
+
+Plots
+-----
+
+The plots below are made by doc/plots.py from the same run folder as the
+table (``python3 doc/plots.py build/signoff/melora``). In the transfer and
+detector plots the points are transistor figures and the lines are the model
+at the same corner.
+
+.. plots: generated by doc/plots.py from a signoff run; do not edit by hand
+
+The plots have not been generated yet.
+
+.. end plots
+
+Layout
+------
+
+.. figure:: img/mixer_core_layout.png
+   :alt: Drawn mixer core
+
+   The drawn mixer core, from ``make layout-png``.
+
+The pair and the bleeders are interdigitated in common centroid with dummies,
+the footer sits between them, and the switch quad is a cross-quad with
+mirrored LO lines. No GDS is committed, and ``make layout`` builds it.

@@ -115,15 +115,22 @@ ss_cold every deck reaches its operating point through ngspice's
 pseudo-transient fallback, which signoff notes; the decks solve it as
 the design notes describe (Design failures).
 
-What is not built yet stands in signoff/pending, which CI prints: the
-real-number model and the controller bench around it, the OpenROAD flow,
-the two planted faults that come with them, and the datasheet.
+The model bench characterises the real-number model (model/melora_model.sv)
+at each corner from its own transistor deck and compares the model with the
+transistors, in Icarus, on input levels that its fit did not use. A
+self-checking Icarus bench runs the controller around the model
+(tests/ctrl/ctrl_model_tb.sv, cases in tests/cases/logic), and flow/run.sh
+takes the controller through the kit's stock OpenROAD flow. The datasheet (doc/datasheet.rst) gives every
+row at every corner with the run that made it, and what is not met or not
+built stands in signoff/pending, which CI prints.
 
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the kit's
-OSDI models, Icarus Verilog 13, Python 3 with NumPy and pytest, and
-`signoff`, the project's sign-off command. Only a `signoff run` whose last
+OSDI models, Icarus Verilog 13, Magic, Netgen and KLayout, Yosys and
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy
+and pytest (and matplotlib for the datasheet's plots), and `signoff`, the
+project's sign-off command. Only a `signoff run` whose last
 line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failed item is on the pending list (signoff/pending), which `make test`
 prints.
@@ -133,6 +140,8 @@ prints.
 | `make system` | Builds the controller for co-simulation and runs the whole-circuit bench at tt (`CORNER=ss_cold` for another corner), printing its figures: gain and wake-up, and the detector check with the tone and again with the baseband off. |
 | `make test` | Builds everything (the controller and the drawn core), runs the unit and controller tests, runs `signoff run` on signoff/mixer_core.toml and signoff/melora.toml at every corner, and prints the pending list. This is what CI runs. |
 | `make layout` | Draws the core with Magic and extracts it into build/layout; its DRC and LVS run in `signoff run signoff/mixer_core.toml`. |
+| `make model-records` | Characterises the model at tt (`CORNER=` for another corner) and runs it over a full input sweep and 200 bursts, into doc/model_records.rst. |
+| `python3 doc/datasheet.py RUN`, `python3 doc/plots.py RUN` | Regenerate the datasheet's table and plots from a signoff run folder (RUN, such as build/signoff/melora). |
 | `make detector-sweep`, `make comparator-offset`, `make crossings` | Design runs outside CI, recorded in the design notes. |
 | `make bench BENCH=transfer CORNER=ss_hot` | Runs one bench at one corner. |
 
@@ -171,7 +180,9 @@ zero, because the decks start from the settled sleep state.
 | circuits | One subcircuit per block, and the top level melora.sp |
 | benches | ngspice decks, one per group of figures, and measure.py, which turns their records into figures |
 | rtl | The controller and its co-simulation build |
+| model | The real-number model of the mixer |
+| flow | The controller's OpenROAD flow script and its settings |
 | signoff | The sign-off configuration, the locked limits and the pending list |
 | layout | The core's Magic script, its extraction settings and the finger regrouping |
-| tests | Unit tests of the measurements, the controller tests and the planted faults (tests/faults) |
-| doc | Design review, design notes |
+| tests | Unit tests of the measurements and the model fit, the controller tests and their cases (tests/cases), and the planted faults (tests/faults) |
+| doc | Datasheet, design review, design notes, model records, and the generators of their tables and plots |
