@@ -384,6 +384,11 @@ a parameter. Use the file of the corner that you simulate. The model's row of
 the results gives its agreement with the transistors on conversion gain at
 each corner.
 
+Records too long for a transistor run use the model. ``make model-records``
+characterises it at one corner and runs it over a full input sweep and 200
+bursts of the duty-cycled transmitter, and writes the result with the run
+that made it to the model records (doc/model_records.rst).
+
 Plots
 -----
 

@@ -291,6 +291,19 @@ Design failures
        at only 0.1 to 0.2 uA with PRE low.
      - A second Newton solve from the fallback's end where VG is more than
        10 mV from VREF (design notes, Corner crossings).
+   * - The model bench stopped on its servo guard at ss_cold (-4.6 mV)
+       and then at ss_hot (-2.8 mV) with the level steps starting at 140
+       and 180 ns (signoff sim of the model bench at four corners).
+     - The servo rings for about 80 ns after the release and at ss_hot
+       creeps in over the next 100 ns. It is within 2 mV only from about
+       190 ns at ss_hot.
+     - The steps start at 200 ns, as in the transfer deck. The detector and
+       LO are read over the period before.
+   * - A comment line holding a name and a number, after that parameter's
+       own line, overrode it in the model (a trial run of the controller
+       bench around the model).
+     - The model read its file word by word with fscanf.
+     - The model reads whole lines and skips those that start with #.
 
 Detector threshold
 ------------------
@@ -578,6 +591,124 @@ decks it took about a third less. Its rows read as the four-corner
 error 1.17 mV), and every other row read the same figure as on f39e670.
 No scaled figure stands in for a run: the aim of 30 minutes was last met
 by a run on 10fe8bf, 3477bf4 and e424d62.
+
+Real-number model
+-----------------
+
+The model (model/melora_model.sv) works on amplitudes. The upper sideband
+follows the baseband source amplitude s through the Rapp law
+
+    a = g s / (1 + (g s / a_sat)^(2p))^(1/(2p))
+
+with g = 10^(G/20) / 2 for a conversion gain G of available power into the
+100 ohm load. a_sat follows from the output 1 dB point and the smoothness p.
+After a release the amplitude rises as 1 - exp(-t/tau), with tau equal to
+the wake-up time over ln(1/(1 - 10^(-1/20))) = 2.22, so that the output is
+1 dB below its final value at the wake-up time. The detector difference is
+k a^2, which at tt and VTH of 6 mV puts the model's flip level at -23.1 dBm,
+the level that the detector sweep above found. The comparator decides
+vdet > VTH at each rising clock edge. The model leaves out the detector's
+80 ns settling, the comparator's offset and the corner scale of VTH.
+
+The model bench (benches/model.sp, run by benches/model_bench.py) simulates
+the whole circuit with the drawn core extracted, from the solved sleep
+state. The release at 5 ns wakes the mixer with a 30 mV tone and the
+detector on, which gives the wake-up time, the detector gain, VREFD and the
+LO at the output. From 200 ns the tone steps through 8 levels 3.8 dB apart
+from 12 mV, 20 ns each. The law is fitted to levels 0, 2, 4, 6 and 7, and
+the model in Icarus is compared with the transistors on levels 1, 3 and 5.
+The deck integrates with the trapezoidal rule. In two trials at tt, with
+the steps starting at 120 ns under gear and at 140 ns under trap, gear took
+282 s and read 5.00 dB, and trap took 250 s and read 5.09 dB, so the two
+differ in their start as well as their rule.
+
+``signoff sim`` of the model bench at the four corners, on the working tree
+that became commit 27b05f3, read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - OP1dB (dBm)
+     - Smoothness
+     - Wake-up (ns)
+     - Gain error (dB)
+     - CPU (s)
+   * - tt
+     - 5.11
+     - -3.65
+     - 2.25
+     - 45
+     - 0.026
+     - 272
+   * - ss_cold
+     - 5.60
+     - -2.82
+     - 2.06
+     - 55
+     - 0.035
+     - 277
+   * - ss_hot
+     - 2.83
+     - -4.95
+     - 2.06
+     - 55
+     - 0.009
+     - 238
+   * - ff_hot
+     - 3.87
+     - -6.04
+     - 1.91
+     - 35
+     - 0.027
+     - 260
+
+Planted fault of the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A bleeder slip was tried first on copies: the VBP reference of the bias
+block with 6, 7 and 8 units in place of 4, so that the bleeders take 4.5 to
+6 mA of the 6 mA pair current. The servo and the footer loop keep the mixer
+working. With 8 units the model bench read 3.26 dB and -7.7 dBm at tt and
+2.20 dB at ss_hot, and with 6 units 2.73 dB and -7.85 dBm at ff_hot, so
+the gain and the compression point move but no row fails. The planted
+fault is therefore the LC load's tuning capacitor drawn 36u by 36u, four
+times its area (tests/faults). The model bench read -1.82 dB at tt and
+-4.49 dB at ss_hot, so the model's gain row fails at every corner tried.
+
+Stretch conversion gain
+-----------------------
+
+The stretch row asks for 3 dB of conversion gain at the worst extracted
+corner, which is ss_hot at 2.75 dB (CI run on a clean clone of commit
+65b685e). Three attempts ran the transfer deck at ss_hot on copies of the
+tree of commit 27b05f3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Gain at ss_hot (dB)
+     - Outcome
+   * - 1. VBP reference with 3 units in place of 4: the bleeders take
+       2.25 mA, so the quad carries 3.75 mA a side.
+     - 2.83
+     - Every figure of the transfer deck within its row. 0.08 dB is not
+       worth the change alone.
+   * - 2. Pair current up 11 percent (replica feed 5u in place of 4.5u).
+     - 3.13
+     - The servo error is -2.28 mV at the first level, outside the
+       2 mV guard, so the transfer bench gives no figure at ss_hot.
+   * - 3. Both.
+     - 3.20
+     - Servo error -3.46 mV, outside the guard, and VLOB headroom down
+       from 115 to 84 mV.
+
+The gains of attempts 2 and 3 were read from their records with the guard
+left out, for this table only. More pair current slows the servo at
+ss_hot, and a faster servo was not attempted. The stretch row stays
+missed at 2.75 dB. It gates nothing.
 
 LO leakage budget
 -----------------
