@@ -25,7 +25,7 @@ def read_log(path):
                 sweep.append(tuple(float(value) for value in fields[1:]))
             elif fields[0] == "burst" and len(fields) == 4:
                 bursts.append((int(fields[1]), float(fields[2]), float(fields[3])))
-            elif fields[0] in ("sweep:", "burst:") or fields[0].startswith("/"):
+            elif fields[0] in ("sweep:", "burst:") or "$finish called" in line:
                 continue
             else:
                 raise RecordError(f"{path}: unread line {line.strip()!r}")
