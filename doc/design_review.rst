@@ -91,12 +91,12 @@ Findings of the first review
      - Benches merged as planned, shared stimulus, each deck prints cpu_s,
        and the decks open their windows soon after the servo settles.
      - CPU time of each bench in the README. The CI run it names (clean
-       clone of 65b685e) took 62 minutes of wall time and 423 CPU minutes
-       of decks on 8 cores, over the 30 and 200 aimed at, on a machine on
-       which the unchanged decks ran 1.7 to 2.5 times as long as in the
-       run on f39e670 (32 and 211). The runs on 10fe8bf (27 and 183),
-       3477bf4 and e424d62 met the aim; the run on 286ae29 before the
-       decks were cut took 43 and about 256. Not met on the last run.
+       clone of c4832f6, with the model bench and its planted fault) took
+       36 minutes of wall time and 222 CPU minutes of decks on 8 cores,
+       over the 30 and 200 aimed at. The run on 65b685e took 62 and 423
+       on a slower machine, the run on f39e670 32 and 211, and the runs on
+       10fe8bf (27 and 183), 3477bf4 and e424d62 met the aim. Not met on
+       the last run.
    * - 10
      - ss_cold: with a short-channel pair VLOB must exceed the supply.
      - serious
