@@ -115,22 +115,10 @@ module ctrl_model_tb;
     $fatal(1, "%s lacks vrefd_v", path);
   endfunction
 
-  task automatic clocks(input int count);
-    repeat (count) @(negedge clk);
-  endtask
-
-  task automatic wait_ready(input int limit);
-    for (int i = 0; i < limit && ready !== 1'b1; i++)
-      @(negedge clk);
-  endtask
+  `include "waits.svh"
 
   task automatic wait_det_en(input int limit);
     for (int i = 0; i < limit && det_en !== 1'b1; i++)
-      @(negedge clk);
-  endtask
-
-  task automatic wait_done(input int limit);
-    for (int i = 0; i < limit && done !== 1'b1; i++)
       @(negedge clk);
   endtask
 

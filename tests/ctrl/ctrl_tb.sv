@@ -108,19 +108,7 @@ module ctrl_tb;
     $stop(0);
   end
 
-  task automatic clocks(input int count);
-    repeat (count) @(negedge clk);
-  endtask
-
-  task automatic wait_ready(input int limit);
-    for (int i = 0; i < limit && ready !== 1'b1; i++)
-      @(negedge clk);
-  endtask
-
-  task automatic wait_done(input int limit);
-    for (int i = 0; i < limit && done !== 1'b1; i++)
-      @(negedge clk);
-  endtask
+  `include "waits.svh"
 
   // Time of the rising edge that ends a first-wake count started at release_at.
   function automatic realtime first_wake_end();

@@ -7,8 +7,7 @@ rtl=${CTRL_RTL:-rtl/melora_ctrl.sv}
 params=tests/cases/logic/melora_model_tt.params
 mkdir -p "$out"
 
-# Run the reset test, which prints reset_unknowns. It always compiles
-# rtl/melora_ctrl.sv; CTRL_RTL reaches only the model bench.
+# run the reset test, which prints reset_unknowns
 if ! sh tests/ctrl/reset_bench.sh; then
     echo "reset test failed"
     exit 1
