@@ -233,14 +233,13 @@ def main():
     # model against transistors on the other levels
     print("running the model in Icarus", flush=True)
     modelled = run_model(folder, params_path, sources[held_out])
+    errors = []
     for index, model_amp in zip(held_out, modelled):
         transistor_db = sideband_gain_db(measured["outputs"][index], sources[index])
         model_db = sideband_gain_db(model_amp, sources[index])
+        errors.append(abs(model_db - transistor_db))
         print(f"level {index}: source {sources[index] * 1e3:.2f} mV, transistors {transistor_db:.3f} dB, "
               f"model {model_db:.3f} dB")
-    errors = [abs(sideband_gain_db(model_amp, sources[index]) - sideband_gain_db(measured["outputs"][index],
-                                                                               sources[index]))
-              for index, model_amp in zip(held_out, modelled)]
 
     # figures
     for name in ("gain_db", "op1db_dbm", "smoothness", "fit_rms_db", "wake_ns"):

@@ -9,6 +9,7 @@ module model_records_tb;
   localparam int  BURSTS    = 200;
   localparam real ON_NS     = 1000.0;
   localparam real OFF_NS    = 4000.0;
+  localparam real ONE_DB    = 0.891250938;  // 1 dB below, as an amplitude ratio
 
   real  bb_amp, vth, usb_amp, lo_amp, vdet, atest;
   logic pd, pre, det_en, test_en, clk, dec;
@@ -25,7 +26,7 @@ module model_records_tb;
   endfunction
 
   initial begin
-    real input_dbm, wake_ns, start, final_amp;
+    real input_dbm, wake_ns, start, steady_amp;
 
     bb_amp  = 0.0;
     vth     = 6e-3;
@@ -46,29 +47,23 @@ module model_records_tb;
                   output_dbm(usb_amp) - input_dbm, output_dbm(lo_amp));
     end
 
-    // record bursts of the duty-cycled transmitter at -20 dBm input
+    // steady output at -20 dBm with the mixer long awake: the reference of each burst's wake-up
     bb_amp = source_for_dbm(-20.0);
+    #1 steady_amp = usb_amp;
+
+    // bursts of the duty-cycled transmitter: on for ON_NS, off for OFF_NS
     pd = 1'b1;
     #(OFF_NS);
     $display("burst: index wake_ns final_dbm");
     for (int burst = 0; burst < BURSTS; burst++) begin
       pd = 1'b0;
       start = $realtime;
-      #(ON_NS);
-      final_amp = usb_amp;
-
-      // replay the envelope to find the 1 dB point
-      wake_ns = -1.0;
-      pd = 1'b1;
-      #(OFF_NS / 2);
-      pd = 1'b0;
-      start = $realtime;
-      while (usb_amp < final_amp * 0.891250938 && $realtime - start < ON_NS) #0.5;
+      while (usb_amp < steady_amp * ONE_DB && $realtime - start < ON_NS) #0.5;
       wake_ns = $realtime - start;
       #(ON_NS - wake_ns);
-      $display("burst %0d %.2f %.4f", burst, wake_ns, output_dbm(final_amp));
+      $display("burst %0d %.2f %.4f", burst, wake_ns, output_dbm(usb_amp));
       pd = 1'b1;
-      #(OFF_NS / 2);
+      #(OFF_NS);
     end
     $finish;
   end

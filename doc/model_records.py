@@ -102,7 +102,8 @@ def main(argv):
     finals = [row[2] for row in bursts]
     lines += ["", "Bursts", "------", "",
               f"{len(bursts)} bursts of 1 us on and 4 us off at -20 dBm input. Wake-up is the time from the "
-              "release to 1 dB below the burst's final output.", ""]
+              "release to 1 dB below the steady output of the mixer long awake at that input; the final output "
+              "is read at the end of each burst.", ""]
     lines += table(["Figure", "Least", "Greatest"],
                    [["Wake-up (ns)", f"{min(wakes):.1f}", f"{max(wakes):.1f}"],
                     ["Final output (dBm)", f"{min(finals):.3f}", f"{max(finals):.3f}"]])
