@@ -304,6 +304,17 @@ Design failures
        bench around the model).
      - The model read its file word by word with fscanf.
      - The model reads whole lines and skips those that start with #.
+   * - The model records' bursts were not the 1 us on, 4 us off periods
+       that the records state: each burst woke the model twice, 2 us apart,
+       and read the wake-up against its own first wake's end (found by
+       reading benches/model_records_tb.sv as of commit 8abcbbd).
+     - The bench replayed each burst to find its 1 dB point after it had
+       read the final output.
+     - Each burst is one on and one off period; its wake-up is read
+       against the steady output of the model long awake at the same
+       input (commit 3e4ae40). make model-records at tt on 3e4ae40 gave
+       the same figures (45.5 ns, -14.885 dBm), since the model's envelope
+       starts from zero at each release.
 
 Detector threshold
 ------------------
