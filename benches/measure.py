@@ -15,6 +15,7 @@ RSOURCE_DIFF = 100.0
 RLOAD_DIFF = 100.0
 FOOTER_LEAST_DROP_V = 0.010
 VLOB_HEADROOM_V = 0.15
+VFG_TOP_V = 0.10
 
 
 class MeasureError(Exception):
@@ -310,6 +311,19 @@ def powerup(folder, params):
             "gate_charge_us": charge_time * 1e6}
 
 
+def bias_window(folder, params):
+    """VG, the footer gate and the replica's footer drop at the awake operating point."""
+    values = read_values(os.path.join(folder, "bias_window.op"), ["vg", "vfg", "replica_drop", "footer_amp_tail"])
+    vdd = params["vdd"]
+    if values["replica_drop"] <= 0:
+        raise MeasureError(f"replica footer drop of {values['replica_drop'] * 1e3:.2f} mV: no footer current")
+    return {"vg_v": values["vg"], "vfg_v": values["vfg"],
+            "vfg_headroom_mv": (vdd - VFG_TOP_V - values["vfg"]) * 1e3,
+            "replica_drop_mv": values["replica_drop"] * 1e3,
+            "footer_margin_mv": (values["replica_drop"] - FOOTER_LEAST_DROP_V) * 1e3,
+            "footer_amp_tail_mv": values["footer_amp_tail"] * 1e3}
+
+
 def read_values(path, names):
     """Read name value pairs from one line of a file that a deck wrote."""
     if not os.path.isfile(path):
@@ -382,7 +396,7 @@ def stability(folder, params):
 
 
 BENCHES = {"system": system, "transfer": transfer, "leakage": leakage,
-           "return_loss": return_loss, "powerdown": powerdown, "powerup": powerup, "stability": stability,
+           "return_loss": return_loss, "powerdown": powerdown, "bias_window": bias_window, "powerup": powerup, "stability": stability,
            "detector_load": detector_load}
 
 

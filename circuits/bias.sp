@@ -1,5 +1,5 @@
 * Melora bias
-.subckt bias VDD VSS IBIAS PD VG VBP VBNL VFG
+.subckt bias VDD VSS IBIAS PD VG VBP VBNL VFG VFGS
 
 * power-down inverse
 XINVP PDB PD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
@@ -41,7 +41,7 @@ XPDL VBNL PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.35p ad=0.35p ps=2.7u pd
 * Gate and drain are tied, as the pair's are through RF, and 56 uA scales to 6 mA a side.
 XFEED VRD N3 VDD VDD sg13_lv_pmos w=4.5u l=0.5u ng=1 as=1.6p ad=1.6p ps=9.7u pd=9.7u
 XMR VRD VRD RSRC VSS sg13_lv_nmos w=15u l=0.5u ng=3 as=4.5p ad=3p ps=20u pd=14u
-XFR RSRC VFG VSS VSS sg13_lv_nmos w=2.8u l=0.13u ng=1 as=1p ad=1p ps=6.3u pd=6.3u
+XFR RSRC VFGS VSS VSS sg13_lv_nmos w=2.8u l=0.13u ng=1 as=1p ad=1p ps=6.3u pd=6.3u
 
 * footer amplifier, first stage: 100 uA tail, VG on the diode side
 * The tail slews FAX in about 10 ns at wake, so the footer conducts before the bleeders.

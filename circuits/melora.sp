@@ -19,8 +19,8 @@ XTE1N TEST_EN_N TEST_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.2p ad=0.2p
 XTE2P TEST_EN_INT TEST_EN_N VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.35p ad=0.35p ps=2.7u pd=2.7u
 XTE2N TEST_EN_INT TEST_EN_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
-XGREF VDD VSS PRE_INT VG gate_reference
-XBIAS VDD VSS IBIAS PD_INT VG VBP VBNL VFG bias
+XGREF VDD VSS PRE_INT VGB VG gate_reference
+XBIAS VDD VSS IBIAS PD_INT VG VBP VBNL VFGB VFG bias
 XSERVO VDD VSS DP DN VG VBNL PD_INT VLOB quad_servo
 XLO VDD VSS LOP LON PD_INT VLOB GP GN lo_buffer
 XCORE VDD VSS BBP BBN OUTP OUTN GP GN VBP VG VFG PRE_INT DP DN mixer_core
@@ -29,6 +29,11 @@ XCMP VDD VSS CLK DET_EN_INT VDET VREFD VTH DEC latch_comparator
 XTEST VDD VSS TEST_EN_INT VDET ATEST test_switch
 
 * wire loads between blocks, schematic estimate
+* The gate reference and the footer amplifier sense VG and VFG at the far ends of their
+* lines, where the keepers and the footer take them; each line is about 300 um of 0.5 um
+* Metal2 (0.1 ohm/sq).
+RWVG VGB VG 60
+RWVFG VFGB VFG 60
 CWVLOB VLOB VSS 50f
 CWVG VG VSS 50f
 CWVFG VFG VSS 50f

@@ -32,7 +32,7 @@ rpre pre_source pre 50
 im1 0 dm1 375u
 xm1 dm1 dm1 0 0 sg13_lv_nmos w=100u l=0.5u ng=20 as=30p ad=25p ps=140u pd=120u
 
-xdut vdd 0 pre vg gate_reference
+xdut vdd 0 pre vg vg gate_reference
 
 * keepers, about 12 kohm each
 xkeepp vg bbp 0 rhigh w=0.5u l=4.4u b=0

@@ -20,8 +20,8 @@ VPRE PRE 0 0
 .include "$ROOT/circuits/quad_servo.sp"
 .include "$ROOT/circuits/lo_buffer.sp"
 .include "$ROOT/circuits/lc_load.sp"
-XGREF VDD 0 PRE VG gate_reference
-XBIAS VDD 0 IBIAS PD VG VBP VBNL VFG bias
+XGREF VDD 0 PRE VG VG gate_reference
+XBIAS VDD 0 IBIAS PD VG VBP VBNL VFG VFG bias
 XSERVO VDD 0 DP DN VG VBNL PD VLOB quad_servo
 XLO VDD 0 LOP LON PD VLOB GP GN lo_buffer
 XDUT VDD 0 BBP BBN OUTP OUTN GP GN VBP VG VFG PRE DP DN mixer_core
