@@ -3,6 +3,16 @@ Melora bias window: VG, the footer gate and the replica's footer drop, awake wit
 * so the pair current, the main footer's drop, the servo's tail and VLOB are not read.
 .param flo=2.4e9 alo=0
 
+* footer gate held at the footer amplifier's highest output for the least drop
+* The amplifier's output PMOS leaves saturation within 0.1 V of VDD, so the replica's drop
+* with VFG there is the least that the loop can still set. The switch is open in the first
+* operating point.
+.param vfg_top=0.1
+VFTOP FTOP 0 {vdd-vfg_top}
+VFC FC 0 0
+SFORCE FTOP XDUT.VFGB FC 0 sw_force
+.model sw_force sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
+
 VDD VDD 0 {vdd}
 .include "$ROOT/benches/stimulus.sp"
 
@@ -26,8 +36,8 @@ CATEST ATEST 0 5p
 .include "$ROOT/benches/reference_hints.sp"
 
 .control
-* fallback for a failed operating point, as in the sleep-state start
-optran 0 0 0 100n 500u 0
+* Newton, gmin and source stepping first, then a 500 us pseudo-transient in 100 ns steps
+optran 1 1 1 100n 500u 0
 
 * solve awake
 save v(xdut.vg) v(xdut.vfg) v(xdut.xbias.rsrc) v(xdut.xbias.fat) v(xdut.xbias.fts1)
@@ -36,7 +46,14 @@ let vg = v(xdut.vg)
 let vfg = v(xdut.vfg)
 let replica_drop = v(xdut.xbias.rsrc)
 let footer_amp_tail = v(xdut.xbias.fat) - v(xdut.xbias.fts1)
-echo "vg $&vg vfg $&vfg replica_drop $&replica_drop footer_amp_tail $&footer_amp_tail" > bias_window.op
+set running = "vg $&vg vfg $&vfg replica_drop $&replica_drop footer_amp_tail $&footer_amp_tail"
+
+* solve again with the footer gate at the top of its range
+alter vfc dc = 1
+op
+let vfg_top_v = v(xdut.vfg)
+let least_drop = v(xdut.xbias.rsrc)
+echo "$running vfg_top $&vfg_top_v least_drop $&least_drop" > bias_window.op
 shell sh "$ROOT/benches/cpu_time.sh"
 .endc
 .end

@@ -2,8 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had no part
-in it, and again after the first cut, when the power-down scheme changed.
-Each finding below is a case worked through the plan that failed. The last
+in it, again after the first cut, when the power-down scheme changed, and a
+third time after sign-off. The third round read the signed-off design and
+ran it where the locked rows do not look, then read the plan's new
+sections. Each finding below is a case that failed, worked through the plan
+or run on the design. The last
 column names the bench, row or run of this project that covers the case, or
 says plainly what is not built yet. Rows are those of signoff/melora.toml.
 
@@ -194,3 +197,138 @@ Findings of the second review
      - row startup at every corner in CI, from the system deck that make
        system runs; make system CORNER=tt run on a clean clone as a new
        user before the change was closed.
+
+Findings of the third review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 20
+     - ss_cold and ss_hot, 30 mismatch samples of the leakage deck on the
+       extracted core: 21 and 19 samples fail the 2 mV servo guard, and
+       samples with VG 35 to 45 mV low lose 0.75 dB (ss_hot) and 4.4 dB
+       (ss_cold) of gain. sigma(VG) is 16 to 20 mV, against about 27 mV of
+       footer drop at ss_cold.
+     - serious
+     - sigma(VG) is held to 4 mV, and the replica footer drop and the VFG
+       headroom to their floors in every sample and at 3 sigma, at both
+       slow corners. The gate reference is being redesigned to meet them.
+     - rows bias_window_vg_sigma, bias_window_footer,
+       bias_window_footer_3sigma, bias_window_vfg and
+       bias_window_vfg_3sigma (30 samples at ss_cold and ss_hot); the
+       mismatch transfer run at both slow corners (make mismatch-transfer),
+       recorded in the design notes.
+   * - 21
+     - ss_hot transfer: 3.48 dB on the schematic, 2.75 dB extracted. DP
+       and DN carry about 525 fF of wiring each and SRC 820 fF, because
+       every net runs to straps at the core's sides, and BBN couples 93 fF
+       to DN.
+     - serious
+     - None yet. The core is to be redrawn with the quad beside the pair's
+       drains, to the budget of finding 29.
+     - Open. Built by the work that follows, the redrawn core with the LO
+       buffer drawn.
+   * - 22
+     - LO buffer block bench at 5.8 GHz: 65 mV of gate swing at tt and no
+       edges at ss_hot.
+     - serious
+     - None yet. A 5.8 GHz LO path with shorter switches and fewer stages.
+     - Open. Built by the work that follows, the 5.8 GHz version.
+   * - 23
+     - ss_hot system run: the gain reads 3.49 dB at 160 ns, 3.11 dB at
+       260 ns and 2.93 dB at 540 ns, still falling, while the transfer deck
+       reads its gain 200 to 260 ns after the release.
+     - minor
+     - A gain is read only where two successive windows agree within
+       0.05 dB, and the deck fails otherwise.
+     - the settled-gain check of the transfer and system decks.
+   * - 24
+     - The leakage deck sets its input from the nominal gain of 4.5 dB, so
+       the worst sample is read at -14.64 dBm, and its last windows move
+       from 0.97 to 1.79 mV of LO.
+     - minor
+     - The level is set from the measured gain, and the last two windows
+       must agree.
+     - row lo_leakage, at its level from the measured gain.
+   * - 25
+     - The feedback and gate-reference loops read 72 to 74 degrees from 0.2
+       to 0.4 % of overshoot, and a response without overshoot reads a
+       fixed 76.3 degrees.
+     - minor
+     - Loops that do not pass the LO (the footer loop and the
+       gate-reference buffer) take their margin from the AC loop gain by
+       injection, and the others from steps large enough to resolve.
+     - rows footer_stability and gate_reference_stability from AC loop
+       gain, servo_stability and feedback_stability from resolved steps.
+   * - 26
+     - The finger regrouping merged a whole group into one device when its
+       count stopped matching the schematic, though every instance carries
+       its own mismatch draw. The design notes named things that are gone
+       (VKEEP, the servo pair in a well of its own, switches widened from 4
+       to 6). The start-up row said that the whole-circuit run starts from
+       a supply ramp, while its VG starts precharged.
+     - minor
+     - The regrouping fails on any count mismatch and names the group with
+       the counts found and expected. The design notes describe the design
+       in the present tense and keep the past in their History section. The
+       start-up row's text says what the run does.
+     - the finger-count check of layout/merge_fingers.py and its unit test
+       (tests/test_merge_fingers.py); the design notes; the text of row
+       startup.
+   * - 27
+     - ss_cold, a sample 4.5 sigma low: a window 4.5 sigma wide holds only
+       2.25 sigma on each side, so about one sample in 30 falls out. With
+       4 mV of sigma and 7 mV of tracking spread, 4.5 sigma on both sides
+       needs 43 mV, and the footer leaves 17 mV above its floor.
+     - serious
+     - VG is to sit at least 4.5 sigma plus half the spread inside each
+       edge, which centres the footer drop at 32 mV or more at ss_cold,
+       with the same margin under the upper edge. The rows hold each
+       sample and 3 sigma about the mean.
+     - bias_window bench and rows.
+   * - 28
+     - Every corner: with GP = GN = VLOB the servo would need VLOB near
+       1.37 V at 1.08 V, so a window bench with the LO stopped prints the
+       pair current, footer drop, servo tail and VLOB of a railed loop.
+     - serious
+     - The window bench reads only VG, VFG and the replica's footer drop
+       from its operating point. The figures with the LO running come from
+       the transfer deck over mismatch, after its guard.
+     - bias_window bench and rows.
+   * - 29
+     - Redrawn core: M1's 800 um of drain stripe and the sources of the
+       bleeders and the quad give about 0.2 pF per net before any strap,
+       and DP and DN on one side each would break the interdigitation and
+       cross-quad that the leakage budget needs.
+     - serious
+     - None yet. At most 300 fF per net as extracted totals, straps along
+       the array's centre line, interdigitation kept, and at most 0.4 dB
+       lost to extraction.
+     - Open. Built by the work that follows, the redrawn core with the LO
+       buffer drawn.
+   * - 30
+     - 5.8 GHz, 30 samples at tt: the switch term goes as 1/L whatever the
+       width, so 0.13 um switches in place of 0.5 um multiply it by 3.85,
+       about 24 dB against 30 dB.
+     - serious
+     - None yet. The switch length comes from the leakage sum first (about
+       0.4 um at 3 mA), the quad current is lowered by more bleeding, then
+       the drive is sized for that gate load. If no length both toggles and
+       meets the row, the miss is listed.
+     - Open. Built by the work that follows, the 5.8 GHz version.
+   * - 31
+     - ss_cold and ss_hot at 5.8 GHz: VLOB is about DP plus the switch's
+       VGS less half the swing, and sits at its floor at 2.4 GHz already.
+       Every 0.1 V of swing lost costs 50 mV of VLOB, and the servo rails.
+     - serious
+     - None yet. VLOB is budgeted with the gate swing of the new chain at
+       the slow corners, and the switch width and the buffer are sized
+       from it.
+     - Open. Built by the work that follows, the 5.8 GHz version.

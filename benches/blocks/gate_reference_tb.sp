@@ -69,17 +69,17 @@ istepref 0 xdut.vref pwl(0 0 {tstep} 0 {tstep+1n} {istep})
 * start-up circuit decides the state, and the start-up runs set them all to 0 V, because
 * ngspice applies them as initial values under uic.
 .param hint_vg = 0.4
-.param hint_nb = 0.3
+.param hint_nd = 0.25
 .param hint_pb = {vdd-0.45}
 .param hint_drive = {vdd-0.3}
 .param hint_mirror = {vdd-0.45}
 .param hint_tail = 0.3
 .nodeset v(vg)={hint_vg} v(bbp)={hint_vg} v(bbn)={hint_vg} v(xdut.vref)={hint_vg}
-.nodeset v(xdut.nb)={hint_nb} v(xdut.pb)={hint_pb} v(xdut.kick)=0
+.nodeset v(xdut.nd)={hint_nd} v(xdut.pb)={hint_pb} v(xdut.kick)=0
 .nodeset v(xdut.drive)={hint_drive} v(xdut.mirror)={hint_mirror} v(xdut.tail)={hint_tail}
 
 .control
-save vg vdd bbp dm1 xdut.vref xdut.nb xdut.pb xdut.drive xdut.mirror xdut.tail vsupply#branch
+save vg vdd bbp dm1 xdut.vref xdut.nd xdut.pb xdut.drive xdut.mirror xdut.tail vsupply#branch
 
 * solve the operating point with PRE low and no load
 * Where Newton fails (ss, -40 C), the fallback is a 10 ms pseudo-transient in 100 ns steps;
@@ -99,13 +99,13 @@ op
 * start-up stack) from the first one's end. The loop makes at most two more solves.
 repeat 2
   let hint_vg = v(vg)
-  let hint_nb = v(xdut.nb)
+  let hint_nd = v(xdut.nd)
   let hint_pb = v(xdut.pb)
   let hint_drive = v(xdut.drive)
   let hint_mirror = v(xdut.mirror)
   let hint_tail = v(xdut.tail)
   alterparam hint_vg = $&hint_vg
-  alterparam hint_nb = $&hint_nb
+  alterparam hint_nd = $&hint_nd
   alterparam hint_pb = $&hint_pb
   alterparam hint_drive = $&hint_drive
   alterparam hint_mirror = $&hint_mirror
@@ -218,7 +218,7 @@ alterparam sink_load = 0
 alterparam sink_load_high = 0
 alterparam vdd_start = 0
 alterparam hint_vg = 0
-alterparam hint_nb = 0
+alterparam hint_nd = 0
 alterparam hint_pb = 0
 alterparam hint_drive = 0
 alterparam hint_mirror = 0

@@ -29,14 +29,15 @@ XLC VDD OUTP OUTN lc_load
 RLOAD OUTP OUTN 100
 
 * operating point hints, as in benches/reference_hints.sp
-.nodeset v(vg)=0.4 v(xgref.vref)=0.4 v(xgref.nb)=0.3 v(xgref.kick)=0
-.nodeset v(xgref.pb)={vdd-0.45} v(xgref.drive)={vdd-0.3} v(xgref.mirror)={vdd-0.45} v(xgref.tail)=0.3
-.nodeset v(xgref.d1)=0.04 v(xgref.d2)=0.02 v(xgref.d3)=0.008 v(xgref.ns)=0.05
-.nodeset v(xgref.t1)=0.04 v(xgref.t2)=0.02 v(xgref.t3)=0.008
-.nodeset v(xgref.k1_1)=0.1 v(xgref.k1_2)=0.075 v(xgref.k1_3)=0.06 v(xgref.k2_1)=0.1 v(xgref.k2_2)=0.075 v(xgref.k2_3)=0.06
-.nodeset v(xgref.k3_1)=0.1 v(xgref.k3_2)=0.075 v(xgref.k3_3)=0.06 v(xgref.k4_1)=0.1 v(xgref.k4_2)=0.075 v(xgref.k4_3)=0.06
-.nodeset v(xgref.k5_1)=0.1 v(xgref.k5_2)=0.075 v(xgref.k5_3)=0.06 v(xgref.k6_1)=0.1 v(xgref.k6_2)=0.075 v(xgref.k6_3)=0.06
-.nodeset v(xgref.k7_1)=0.1 v(xgref.k7_2)=0.075 v(xgref.k7_3)=0.06 v(xgref.k8_1)=0.1 v(xgref.k8_2)=0.075 v(xgref.k8_3)=0.06
+.nodeset v(vg)=0.4
+.nodeset v(xgref.vref)=0.4 v(xgref.nd)=0.25 v(xgref.na)=0.13 v(xgref.ns)=0.06 v(xgref.kick)=0
+.nodeset v(xgref.pb)={vdd-0.47} v(xgref.drive)={vdd-0.27} v(xgref.mirror)={vdd-0.3} v(xgref.tail)=0.31
+.nodeset v(xgref.a_1)=0.02 v(xgref.b_1)=0.086 v(xgref.t_1)=0.022
+.nodeset v(xgref.d_1)=0.085 v(xgref.d_2)=0.063 v(xgref.d_3)=0.051 v(xgref.d_4)=0.042 v(xgref.d_5)=0.036 v(xgref.d_6)=0.03 v(xgref.d_7)=0.025 v(xgref.d_8)=0.021
+.nodeset v(xgref.d_9)=0.018 v(xgref.d_10)=0.015 v(xgref.d_11)=0.012 v(xgref.d_12)=0.009 v(xgref.d_13)=0.0065 v(xgref.d_14)=0.0042 v(xgref.d_15)=0.002
+.nodeset v(xgref.p1_1)={vdd-0.091} v(xgref.p1_2)={vdd-0.062} v(xgref.p1_3)={vdd-0.042} v(xgref.p1_4)={vdd-0.026} v(xgref.p1_5)={vdd-0.012}
+.nodeset v(xgref.p2_1)={vdd-0.091} v(xgref.p2_2)={vdd-0.062} v(xgref.p2_3)={vdd-0.042} v(xgref.p2_4)={vdd-0.026} v(xgref.p2_5)={vdd-0.012}
+.nodeset v(xgref.p3_1)={vdd-0.091} v(xgref.p3_2)={vdd-0.062} v(xgref.p3_3)={vdd-0.042} v(xgref.p3_4)={vdd-0.026} v(xgref.p3_5)={vdd-0.012}
 .nodeset v(xgref.s1)=0.090 v(xgref.s2)=0.080 v(xgref.s3)=0.070 v(xgref.s4)=0.060 v(xgref.s5)=0.050
 .nodeset v(xgref.s6)=0.040 v(xgref.s7)=0.030 v(xgref.s8)=0.020 v(xgref.s9)=0.010
 .nodeset v(xgref.u1)={vdd-0.015} v(xgref.u2)={vdd-0.030} v(xgref.u3)={vdd-0.045} v(xgref.u4)={vdd-0.060} v(xgref.u5)={vdd-0.075}
