@@ -1,8 +1,9 @@
 Melora LO leakage, one mismatch sample
-* input for -15 dBm output at the nominal gain of 4.5 dB
+* input for about -15 dBm output at the deck's typical gain of 5.2 dB at tt; the post scales each
+* reading to -15 dBm from the sideband that it measures
 .param flo=2.4e9 alo=0.3 fbb=50e6
-.param pout_dbm=-15 cg_nominal_db=4.5
-.param abb={sqrt(4*100*1e-3*pow(10,(pout_dbm-cg_nominal_db)/10))*sqrt(2)/2}
+.param pout_dbm=-15 cg_typical_db=5.2
+.param abb={sqrt(4*100*1e-3*pow(10,(pout_dbm-cg_typical_db)/10))*sqrt(2)/2}
 * trapezoidal integration: less CPU than gear, with the figures it changes listed in the design
 * notes (CPU time of the decks)
 .option method=trap
@@ -33,10 +34,12 @@ CATEST ATEST 0 5p
 
 .control
 * run awake
-* Steps of up to 15 ps: the rejection moves by 0.03 dB against 10 ps (design notes, CPU time of
-* the decks); the output is still written on the 10 ps grid.
+* Steps of 10 ps, on the output grid. With steps of up to 15 ps the LO read over one period
+* jumped by up to 0.33 mV from one period to the next in some samples, to 400 ns.
+* The run ends at 220 ns, where the LO of the last two periods agrees within 50 uV at tt; at
+* 160 ns it still moved by up to 0.26 mV.
 save v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vg)
-tran 10p 160n 0 15p
+tran 10p 220n 0 10p
 linearize v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vg)
 let vout = v(outp) - v(outn)
 let servo_err = (v(xdut.dp) + v(xdut.dn)) / 2 - v(xdut.vg)

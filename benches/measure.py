@@ -13,9 +13,12 @@ WINDOW = 1 / FBB
 SERVO_GUARD_V = 2e-3
 RSOURCE_DIFF = 100.0
 RLOAD_DIFF = 100.0
-FOOTER_LEAST_DROP_V = 0.010
 VLOB_HEADROOM_V = 0.15
-VFG_TOP_V = 0.10
+GAIN_SETTLE_DB = 0.05
+LEAKAGE_OUTPUT_DBM = -15.0
+LEAKAGE_LEVEL_DB = 2.0
+# 50 uV of LO moves a reading at the specification's 30 dB by 0.17 dB
+LO_SETTLE_V = 50e-6
 
 
 class MeasureError(Exception):
@@ -110,6 +113,27 @@ def settle_time(times, values, final, tolerance):
     return times[outside[-1] + 1]
 
 
+def window_gains(time, vout, source_peak, start, stop):
+    """Sideband gain in consecutive one-period windows from start to stop."""
+    starts = np.arange(start, stop - WINDOW + 1e-15, WINDOW)
+    return starts, np.array([sideband_gain_db(tone(time, vout, FUSB, begin, begin + WINDOW), source_peak)
+                             for begin in starts])
+
+
+def settled(values, tolerance, what):
+    """Mean of the last two window values and their change, which must lie within tolerance."""
+    if len(values) < 2:
+        raise MeasureError(f"{what}: fewer than two windows to compare")
+    change = float(values[-1] - values[-2])
+    if not abs(change) <= tolerance:
+        raise MeasureError(f"{what} moved by {change:+.3g} between its last two windows, more than {tolerance:g}")
+    return float(np.mean(values[-2:])), change
+
+
+def output_dbm(peak):
+    return 10 * math.log10((abs(peak) / math.sqrt(2)) ** 2 / RLOAD_DIFF / 1e-3)
+
+
 def system(folder, params):
     """Gain, wake-up and the detector check with the tone, then the check again with it stopped.
 
@@ -133,10 +157,18 @@ def system(folder, params):
     if np.any(data["v(pre)"][after_reset] > vdd / 2):
         raise MeasureError("pre is high after reset: the controller was built with a first-wake count")
 
-    # gain in one-period windows from the release to the tone's end
+    # Take the final gain from the last two whole periods before the first check ends, which must
+    # agree. The detector loads the output until then, and a period across its turn-off reads
+    # neither state.
+    finished = (time > release) & (time < tone_off) & (data["v(done)"] > vdd / 2)
+    check_end = time[np.argmax(finished)] if np.any(finished) else tone_off
+    last = release + math.floor((check_end - release) / WINDOW + 1e-6) * WINDOW
+    _, periods = window_gains(time, data["vout"], source_peak, release, last)
+    final_gain, final_change = settled(periods, GAIN_SETTLE_DB, "gain (dB)")
+
+    # wake-up against the final gain, in one-period windows a quarter period apart
     ends = np.arange(release + WINDOW, tone_off + 1e-15, WINDOW / 4)
     gains = np.array([sideband_gain_db(tone(time, data["vout"], FUSB, end - WINDOW, end), source_peak) for end in ends])
-    final_gain = float(np.mean(gains[ends > tone_off - 2 * WINDOW + 1e-15]))
     wake = settle_time(ends, gains, final_gain, 1.0) - release
 
     # servo error, VLOB and the gate common mode over the tone's last two windows
@@ -167,6 +199,7 @@ def system(folder, params):
     sampling = select(time, done_off - 160e-9, done_off)
     return {
         "cg_db": final_gain,
+        "cg_last_change_db": final_change,
         "first_window_delta_db": float(gains[0]) - final_gain,
         "wake_ns": wake * 1e9,
         "servo_error_mv": abs(error) * 1e3,
@@ -181,13 +214,15 @@ def system(folder, params):
 
 def transfer(folder, params):
     data = load(os.path.join(folder, "transfer.dat"), ["vout", "servo_err", "isupply", "vg", "footer_drop",
-                                                        "servo_tail", "footer_amp_tail", "vlob", "vfg"])
+                                                        "servo_tail", "footer_amp_tail", "vlob", "vfg", "ipair"])
     time = data["time"]
     start, level, count = params["tstart"], params["tlevel"], int(params["levels"])
     vdd = params["vdd"]
 
-    # servo settled before the first level
+    # servo and gain settled before the first level
     guard_servo(time, data["servo_err"], start - WINDOW / 2, start)
+    _, lead_in = window_gains(time, data["vout"], 2 * params["abb0"], start - 2 * WINDOW, start)
+    _, lead_in_change = settled(lead_in, GAIN_SETTLE_DB, "lead-in gain (dB)")
 
     # each level: settle half a level, then fit the second half
     rows = []
@@ -218,13 +253,12 @@ def transfer(folder, params):
     mask = select(time, start, start + 3 * level)
     supply = float(np.mean(data["isupply"][mask])) * vdd
     mean = {name: float(np.mean(data[name][mask])) for name in
-            ("vg", "footer_drop", "servo_tail", "footer_amp_tail", "vlob", "vfg")}
-    return {"cg_db": small, "op1db_dbm": op1db, "supply_mw": supply * 1e3,
+            ("vg", "footer_drop", "servo_tail", "footer_amp_tail", "vlob", "vfg", "ipair")}
+    return {"cg_db": small, "lead_in_change_db": lead_in_change, "op1db_dbm": op1db, "supply_mw": supply * 1e3,
             "vg_v": mean["vg"], "footer_drop_mv": mean["footer_drop"] * 1e3,
-            "footer_margin_mv": (mean["footer_drop"] - FOOTER_LEAST_DROP_V) * 1e3,
             "servo_tail_mv": mean["servo_tail"] * 1e3, "footer_amp_tail_mv": mean["footer_amp_tail"] * 1e3,
             "vlob_v": mean["vlob"], "vlob_headroom_mv": (vdd - VLOB_HEADROOM_V - mean["vlob"]) * 1e3,
-            "vfg_v": mean["vfg"], "vfg_headroom_mv": (vdd - mean["vfg"]) * 1e3}
+            "vfg_v": mean["vfg"], "pair_current_ma": mean["ipair"] * 1e3}
 
 
 def leakage(folder, params):
@@ -232,12 +266,26 @@ def leakage(folder, params):
     time = data["time"]
     stop = time[-1]
     guard_servo(time, data["servo_err"], stop - 2 * WINDOW, stop - WINDOW)
-    mask = select(time, stop - WINDOW, stop)
-    usb, lo = phasors(time[mask], data["vout"][mask], [FUSB, FLO])
-    if abs(lo) == 0:
-        raise MeasureError("no LO at the output")
-    return {"lo_rejection_db": 20 * math.log10(abs(usb) / abs(lo)),
-            "usb_dbm": 10 * math.log10((abs(usb) / math.sqrt(2)) ** 2 / RLOAD_DIFF / 1e-3)}
+
+    # sideband and LO in each of the last two periods, whose LO must agree
+    usb_peaks, lo_peaks = [], []
+    for begin in (stop - 2 * WINDOW, stop - WINDOW):
+        mask = select(time, begin, begin + WINDOW)
+        usb, lo = phasors(time[mask], data["vout"][mask], [FUSB, FLO])
+        usb_peaks.append(abs(usb))
+        lo_peaks.append(abs(lo))
+    if min(usb_peaks) == 0 or min(lo_peaks) == 0:
+        raise MeasureError("no sideband or no LO at the output")
+    settled(np.array(lo_peaks), LO_SETTLE_V, "LO amplitude (V)")
+    usb_dbm = output_dbm(usb_peaks[-1])
+    if abs(usb_dbm - LEAKAGE_OUTPUT_DBM) > LEAKAGE_LEVEL_DB:
+        raise MeasureError(f"sideband at {usb_dbm:.2f} dBm, more than {LEAKAGE_LEVEL_DB:g} dB from {LEAKAGE_OUTPUT_DBM:g} dBm")
+
+    # Scale each ratio to the sideband at -15 dBm, which leaves -15 dBm less the LO power. The
+    # sideband scales with the tone and the LO leakage term does not.
+    rejections = np.array([LEAKAGE_OUTPUT_DBM - output_dbm(lo) for lo in lo_peaks])
+    return {"lo_rejection_db": float(np.min(rejections)), "lo_last_change_db": float(rejections[1] - rejections[0]),
+            "usb_dbm": usb_dbm, "lo_dbm": output_dbm(lo_peaks[-1])}
 
 
 def return_loss(folder, params):
@@ -282,11 +330,9 @@ def powerdown(folder, params):
         figures[f"ipd_{block}_ua"] = float(np.mean(data[f"i_{block}"][mask])) * 1e6
     figures["held_gate_error_mv"] = float(np.mean(data["gate_err"][mask])) * 1e3
 
-    # gate reference step with the core asleep
-    step = load(os.path.join(folder, "powerdown_step.dat"), ["vg"])
-    vg_os = overshoot(step["time"], step["vg"], params["tstep"], params["step_settle"])
-    figures["vg_overshoot_pct"] = vg_os * 100
-    figures["vg_pm_deg"] = phase_margin_deg(vg_os)
+    # read the gate-reference buffer's loop with the core asleep
+    margin, crossover, low_gain = injected_loop(folder, "vg")
+    figures.update({"vg_pm_deg": margin, "vg_crossover_hz": crossover, "vg_loop_gain_db": low_gain})
     return figures
 
 
@@ -312,15 +358,21 @@ def powerup(folder, params):
 
 
 def bias_window(folder, params):
-    """VG, the footer gate and the replica's footer drop at the awake operating point."""
-    values = read_values(os.path.join(folder, "bias_window.op"), ["vg", "vfg", "replica_drop", "footer_amp_tail"])
-    vdd = params["vdd"]
-    if values["replica_drop"] <= 0:
-        raise MeasureError(f"replica footer drop of {values['replica_drop'] * 1e3:.2f} mV: no footer current")
+    """VG, the footer gate and the replica's footer drop at the awake operating point.
+
+    The deck solves a second point with the footer gate held at the top of the footer
+    amplifier's range; the replica's drop there is the least usable drop.
+    """
+    names = ["vg", "vfg", "replica_drop", "footer_amp_tail", "vfg_top", "least_drop"]
+    values = read_values(os.path.join(folder, "bias_window.op"), names)
+    if values["replica_drop"] <= 0 or values["least_drop"] <= 0:
+        raise MeasureError(f"replica footer drop of {values['replica_drop'] * 1e3:.2f} mV "
+                           f"(least {values['least_drop'] * 1e3:.2f} mV): no footer current")
     return {"vg_v": values["vg"], "vfg_v": values["vfg"],
-            "vfg_headroom_mv": (vdd - VFG_TOP_V - values["vfg"]) * 1e3,
+            "vfg_headroom_mv": (values["vfg_top"] - values["vfg"]) * 1e3,
             "replica_drop_mv": values["replica_drop"] * 1e3,
-            "footer_margin_mv": (values["replica_drop"] - FOOTER_LEAST_DROP_V) * 1e3,
+            "least_drop_mv": values["least_drop"] * 1e3,
+            "footer_margin_mv": (values["replica_drop"] - values["least_drop"]) * 1e3,
             "footer_amp_tail_mv": values["footer_amp_tail"] * 1e3}
 
 
@@ -358,41 +410,151 @@ def smooth(time, signal, width):
     return np.convolve(signal, kernel, mode="same")
 
 
-def overshoot(time, signal, step_time, settle):
-    """Peak overshoot of a step response, as a fraction of the step."""
-    before = float(np.mean(signal[select(time, step_time - settle / 4, step_time)]))
-    after_mask = (time > step_time) & (time < step_time + settle)
-    final = float(np.mean(signal[select(time, step_time + 0.75 * settle, step_time + settle)]))
-    change = final - before
+def overshoot(time, signal, step_time, settle, edge=0.0):
+    """Peak overshoot of a step response and the ripple of its record, both as fractions of the step."""
+    # read the level before the step, short of where smoothing over edge shows it
+    before_mask = select(time, step_time - settle / 4, step_time - edge)
+    before = float(np.mean(signal[before_mask]))
+
+    # The settled level is a line over the second half of the settle time, taken back to the
+    # peak, so that a slow tail far below the loop's bandwidth (the droop of the baseband
+    # coupling capacitors) does not read as overshoot.
+    late = select(time, step_time + settle / 2, step_time + settle)
+    slope, level = np.polyfit(time[late] - step_time, signal[late], 1)
+    settled = level + slope * (time - step_time)
+    change = level - before
     if abs(change) < 1e-6:
         raise MeasureError("step too small to read")
-    peak = np.max((signal[after_mask] - before) / change)
-    return max(0.0, peak - 1.0)
+
+    # read the peak against the settled line, and the ripple about both levels
+    after = (time > step_time) & (time < step_time + settle)
+    peak = np.max((signal[after] - before) / (settled[after] - before))
+    ripple = max(np.max(np.abs(signal[before_mask] - before)), np.max(np.abs(signal[late] - settled[late])))
+    return float(peak - 1.0), float(ripple / abs(change))
 
 
-def phase_margin_deg(overshoot_fraction):
+def phase_margin_deg(overshoot_fraction, ripple_fraction):
     """Phase margin of a loop whose closed-loop response is second order."""
-    if overshoot_fraction <= 0:
-        return 76.3
+    # An overshoot within twice the ripple can be ripple, and the relation is flat and clipped
+    # at 76.3 degrees below that, so such a reading is refused rather than given a margin.
+    if not overshoot_fraction > 2 * ripple_fraction:
+        raise MeasureError(f"overshoot of {overshoot_fraction * 100:.3g} % is within twice the record's ripple "
+                           f"of {ripple_fraction * 100:.3g} %: the step does not resolve it")
     log_os = math.log(overshoot_fraction)
     zeta = -log_os / math.sqrt(math.pi ** 2 + log_os ** 2)
     return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
 
 
+def load_ac(path, names):
+    """Read an ngspice wrdata file of complex vectors against frequency, with a header row."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: unreadable line ({error})")
+    if len(header) < 3 or header[0] != "frequency" or len(header) % 2 == 0:
+        raise MeasureError(f"{path}: no header of a frequency column and complex columns")
+    if data.shape[0] < 10 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+
+    # wrdata writes each complex vector as a real and an imaginary column under one name
+    columns = {}
+    for index in range(1, len(header), 2):
+        if header[index] != header[index + 1]:
+            raise MeasureError(f"{path}: {header[index]} and {header[index + 1]} are not one complex vector")
+        columns[header[index].lower()] = data[:, index] + 1j * data[:, index + 1]
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path}: missing columns {missing}")
+    frequency = data[:, 0]
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{path}: frequency is not positive and increasing")
+    columns["frequency"] = frequency
+    return columns
+
+
+def line_loop_gain(sense_per_driver_current, driver_per_sense_current, resistance):
+    """Loop gain of a loop that passes one line resistor, from a unit current into each end in turn."""
+    # A voltage v in series with the line equals v/R out of the driver end and into the sense end.
+    # With z_sd the sense-end voltage per unit current into the driver end, z_ds the reverse and
+    # z_ss the sense end's own, Middlebrook's Tv = R/(z_ss - z_sd) - 1 and Ti = (z_ss - z_ds)/(R - z_ss + z_ds),
+    # and 1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti) = 1 + (z_ds - z_sd)/R.
+    difference = sense_per_driver_current - driver_per_sense_current
+    return difference / (resistance - difference)
+
+
+def loop_margin(frequency, gain):
+    """Phase margin at the worst unity-gain crossing, its frequency, and the gain at the lowest frequency."""
+    if not np.all(np.isfinite(gain)) or np.any(gain == 0):
+        raise MeasureError("loop gain with values that are zero or not finite")
+    magnitude = np.abs(gain)
+    level = 20 * np.log10(magnitude)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain of {level[0]:.1f} dB at {frequency[0]:.3g} Hz: no crossover in the sweep")
+    if gain[0].real <= 0:
+        raise MeasureError(f"loop gain at {frequency[0]:.3g} Hz has a phase of {math.degrees(np.angle(gain[0])):.0f} degrees, not negative feedback")
+    if magnitude[-1] >= 1:
+        raise MeasureError(f"loop gain of {level[-1]:.1f} dB at {frequency[-1]:.3g} Hz: no crossover in the sweep")
+
+    # follow the phase up from the lowest frequency, which must not jump between points
+    angle = np.angle(gain)
+    if np.any(np.abs(np.angle(gain[1:] / gain[:-1])) > math.pi / 2):
+        raise MeasureError("loop gain phase moves more than 90 degrees between points: sweep too coarse")
+    phase = np.degrees(np.unwrap(angle))
+
+    # interpolate every unity-gain crossing in log frequency
+    margins = []
+    for index in np.nonzero((level[:-1] >= 0) != (level[1:] >= 0))[0]:
+        fraction = level[index] / (level[index] - level[index + 1])
+        log_frequency = (1 - fraction) * math.log(frequency[index]) + fraction * math.log(frequency[index + 1])
+        margins.append((180 + (1 - fraction) * phase[index] + fraction * phase[index + 1], math.exp(log_frequency)))
+    margin, crossover = min(margins)
+    return margin, crossover, float(level[0])
+
+
+def injected_loop(folder, name):
+    """Phase margin, crossover and low-frequency gain from a deck's two injection runs and its line resistor."""
+    at_driver = load_ac(os.path.join(folder, f"{name}_at_driver.dat"), ["vdrive", "vsense"])
+    at_sense = load_ac(os.path.join(folder, f"{name}_at_sense.dat"), ["vdrive", "vsense"])
+    frequency = at_driver["frequency"]
+    if frequency.shape != at_sense["frequency"].shape or not np.allclose(frequency, at_sense["frequency"], rtol=1e-9):
+        raise MeasureError(f"{name}: the two injection runs have different frequencies")
+    resistance = read_values(os.path.join(folder, f"{name}_line.op"), ["resistance"])["resistance"]
+    if not resistance > 0:
+        raise MeasureError(f"{name}: line resistance of {resistance:g} ohm")
+    gain = line_loop_gain(at_driver["vsense"], at_sense["vdrive"], resistance)
+    return loop_margin(frequency, gain)
+
+
 def stability(folder, params):
-    data = load(os.path.join(folder, "stability.dat"), ["vgate", "drain_cm", "vfg", "servo_err"])
+    data = load(os.path.join(folder, "stability.dat"), ["vgate", "drain_cm", "servo_err"])
     time = data["time"]
     period = 1 / FLO
     guard_servo(time, data["servo_err"], params["tservo"] - WINDOW / 2, params["tservo"])
-    drain = smooth(time, data["drain_cm"], 2 * period)
-    servo_os = overshoot(time, drain, params["tservo"], params["servo_settle"])
-    footer = smooth(time, data["vfg"], period)
-    footer_os = overshoot(time, footer, params["tfooter"], params["footer_settle"])
-    gate = smooth(time, data["vgate"], period)
-    feedback_os = overshoot(time, gate, params["tfeed"], params["feed_settle"])
-    return {"servo_overshoot_pct": servo_os * 100, "servo_pm_deg": phase_margin_deg(servo_os),
-            "footer_overshoot_pct": footer_os * 100, "footer_pm_deg": phase_margin_deg(footer_os),
-            "feedback_overshoot_pct": feedback_os * 100, "feedback_pm_deg": phase_margin_deg(feedback_os)}
+    figures = {}
+
+    # read the servo and feedback steps, LO running
+    steps = (("servo", data["drain_cm"], 2 * period, params["tservo"], params["servo_settle"]),
+             ("feedback", data["vgate"], period, params["tfeed"], params["feed_settle"]))
+    # A step whose overshoot the record cannot resolve gives no margin; its row then reads as
+    # not measured, while the other loops' figures are still printed.
+    for name, signal, width, step_time, settle in steps:
+        fraction, ripple = overshoot(time, smooth(time, signal, width), step_time, settle, width)
+        figures.update({f"{name}_overshoot_pct": fraction * 100, f"{name}_ripple_pct": ripple * 100})
+        try:
+            figures[f"{name}_pm_deg"] = phase_margin_deg(fraction, ripple)
+        except MeasureError as error:
+            print(f"measure.py stability: {name} step: {error}; no {name}_pm_deg", file=sys.stderr)
+
+    # read the footer loop by injection, LO stopped
+    margin, crossover, low_gain = injected_loop(folder, "footer")
+    figures.update({"footer_pm_deg": margin, "footer_crossover_hz": crossover, "footer_loop_gain_db": low_gain})
+    return figures
 
 
 BENCHES = {"system": system, "transfer": transfer, "leakage": leakage,

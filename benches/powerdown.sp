@@ -1,7 +1,7 @@
-Melora power-down current, LO running, and the gate reference step
-* power-down current with the LO running, then a step into the gate reference with the LO stopped
+Melora power-down current and gate-reference loop gain
+* power-down current with the LO running, then the gate-reference buffer's loop gain by injection
+* with the LO stopped
 .param flo=2.4e9 alo=0.3 tpd=100n
-.param iref_step=0 tstep=100u
 .option method=gear
 
 VDD VDD 0 {vdd}
@@ -23,8 +23,9 @@ XLC VDD OUTP OUTN lc_load
 RLOAD OUTP OUTN 100
 CATEST ATEST 0 5p
 
-* reference step, 0.3 nA into the node that sets VG, about 2 to 5 mV of VG
-ISTEP 0 XGREF.VREF pwl(0 0 {tstep} 0 {tstep+1n} {iref_step})
+* gate-reference loop injection at both ends of the VG line, AC only
+IGD 0 VGB dc 0 ac 0
+IGS 0 VG dc 0 ac 0
 
 * top level, placed flat so that each block's supply current can be probed
 * BEGIN copy of the melora top level
@@ -71,14 +72,15 @@ CWVDET VDET VSS 20f
 .probe i(XGREF,1) i(XBIAS,1) i(XSERVO,1) i(XLO,1) i(XCORE,1) i(XDET,1) i(XCMP,1) i(XTEST,1)
 
 * operating point hints, as in benches/reference_hints.sp
-.nodeset v(vg)=0.4 v(xgref.vref)=0.4 v(xgref.nb)=0.3 v(xgref.kick)=0
-.nodeset v(xgref.pb)={vdd-0.45} v(xgref.drive)={vdd-0.3} v(xgref.mirror)={vdd-0.45} v(xgref.tail)=0.3
-.nodeset v(xgref.d1)=0.04 v(xgref.d2)=0.02 v(xgref.d3)=0.008 v(xgref.ns)=0.05
-.nodeset v(xgref.t1)=0.04 v(xgref.t2)=0.02 v(xgref.t3)=0.008
-.nodeset v(xgref.k1_1)=0.1 v(xgref.k1_2)=0.075 v(xgref.k1_3)=0.06 v(xgref.k2_1)=0.1 v(xgref.k2_2)=0.075 v(xgref.k2_3)=0.06
-.nodeset v(xgref.k3_1)=0.1 v(xgref.k3_2)=0.075 v(xgref.k3_3)=0.06 v(xgref.k4_1)=0.1 v(xgref.k4_2)=0.075 v(xgref.k4_3)=0.06
-.nodeset v(xgref.k5_1)=0.1 v(xgref.k5_2)=0.075 v(xgref.k5_3)=0.06 v(xgref.k6_1)=0.1 v(xgref.k6_2)=0.075 v(xgref.k6_3)=0.06
-.nodeset v(xgref.k7_1)=0.1 v(xgref.k7_2)=0.075 v(xgref.k7_3)=0.06 v(xgref.k8_1)=0.1 v(xgref.k8_2)=0.075 v(xgref.k8_3)=0.06
+.nodeset v(vg)=0.4
+.nodeset v(xgref.vref)=0.4 v(xgref.nd)=0.25 v(xgref.na)=0.13 v(xgref.ns)=0.06 v(xgref.kick)=0
+.nodeset v(xgref.pb)={vdd-0.47} v(xgref.drive)={vdd-0.27} v(xgref.mirror)={vdd-0.3} v(xgref.tail)=0.31
+.nodeset v(xgref.a_1)=0.02 v(xgref.b_1)=0.086 v(xgref.t_1)=0.022
+.nodeset v(xgref.d_1)=0.085 v(xgref.d_2)=0.063 v(xgref.d_3)=0.051 v(xgref.d_4)=0.042 v(xgref.d_5)=0.036 v(xgref.d_6)=0.03 v(xgref.d_7)=0.025 v(xgref.d_8)=0.021
+.nodeset v(xgref.d_9)=0.018 v(xgref.d_10)=0.015 v(xgref.d_11)=0.012 v(xgref.d_12)=0.009 v(xgref.d_13)=0.0065 v(xgref.d_14)=0.0042 v(xgref.d_15)=0.002
+.nodeset v(xgref.p1_1)={vdd-0.091} v(xgref.p1_2)={vdd-0.062} v(xgref.p1_3)={vdd-0.042} v(xgref.p1_4)={vdd-0.026} v(xgref.p1_5)={vdd-0.012}
+.nodeset v(xgref.p2_1)={vdd-0.091} v(xgref.p2_2)={vdd-0.062} v(xgref.p2_3)={vdd-0.042} v(xgref.p2_4)={vdd-0.026} v(xgref.p2_5)={vdd-0.012}
+.nodeset v(xgref.p3_1)={vdd-0.091} v(xgref.p3_2)={vdd-0.062} v(xgref.p3_3)={vdd-0.042} v(xgref.p3_4)={vdd-0.026} v(xgref.p3_5)={vdd-0.012}
 .nodeset v(xgref.s1)=0.090 v(xgref.s2)=0.080 v(xgref.s3)=0.070 v(xgref.s4)=0.060 v(xgref.s5)=0.050
 .nodeset v(xgref.s6)=0.040 v(xgref.s7)=0.030 v(xgref.s8)=0.020 v(xgref.s9)=0.010
 .nodeset v(xgref.u1)={vdd-0.015} v(xgref.u2)={vdd-0.030} v(xgref.u3)={vdd-0.045} v(xgref.u4)={vdd-0.060} v(xgref.u5)={vdd-0.075}
@@ -113,15 +115,29 @@ set wr_singlescale
 set wr_vecnames
 wrdata powerdown.dat ivdd ibias_current gate_err i_gref i_bias i_servo i_lo i_core i_det i_cmp i_test
 
-* step the gate reference with the core asleep and the LO stopped
+* solve the sleep state with the LO stopped
+* The precharge switches stay closed in this operating point, so that the pseudo-transient
+* fallback also settles the gates. In the small-signal runs they tie BBP and BBN to AC ground
+* through 1 ohm instead of 100 nF and 50 ohm, which moved the margin at tt by under 0.01 degree.
 alterparam alo=0
-alterparam iref_step=0.3n
+option sparse
 reset
-save v(vg)
-tran 100n 400u 0 100n
-linearize v(vg)
-let vg = v(vg)
-wrdata powerdown_step.dat vg
+
+* gate-reference loop: unit current into the buffer's end of the line, then into the far end
+save v(vgb) v(vg)
+let resistance = @rwvg[resistance]
+echo "resistance $&resistance" > vg_line.op
+alter @igd[acmag]=1
+ac dec 40 0.1 1g
+let vdrive = v(vgb)
+let vsense = v(vg)
+wrdata vg_at_driver.dat vdrive vsense
+alter @igd[acmag]=0
+alter @igs[acmag]=1
+ac dec 40 0.1 1g
+let vdrive = v(vgb)
+let vsense = v(vg)
+wrdata vg_at_sense.dat vdrive vsense
 shell sh "$ROOT/benches/cpu_time.sh"
 .endc
 .end

@@ -219,7 +219,10 @@ Findings of the third review
      - serious
      - sigma(VG) is held to 4 mV, and the replica footer drop and the VFG
        headroom to their floors in every sample and at 3 sigma, at both
-       slow corners. The gate reference is being redesigned to meet them.
+       slow corners. The gate reference takes VG from a diode of its own
+       (sixteen 2u/0.5u units) on a large PTAT core through strong-inversion
+       mirrors: sigma(VG) is 2.8 mV at ss_cold and 2.3 mV at ss_hot, and the
+       footer is centred 46 mV above VGS of the replica at ss_cold.
      - rows bias_window_vg_sigma, bias_window_footer,
        bias_window_footer_3sigma, bias_window_vfg and
        bias_window_vfg_3sigma (30 samples at ss_cold and ss_hot); the

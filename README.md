@@ -138,6 +138,7 @@ prints.
 | `make layout` | Draws the core with Magic and extracts it into build/layout; its DRC and LVS run in `signoff run signoff/mixer_core.toml`. |
 | `make model-records` | Characterises the model at tt (`CORNER=` for another corner) and runs it over a full input sweep and 200 bursts, into doc/model_records.rst. |
 | `python3 doc/datasheet.py RUN`, `python3 doc/plots.py RUN` | Regenerate the datasheet's table and plots from a signoff run folder (RUN, such as build/signoff/melora). |
+| `make mismatch-transfer` | Runs the transfer bench over 30 mismatch samples at ss_cold and at ss_hot (benches/mismatch/transfer.toml), outside CI; the figures of every sample go to build/mismatch_transfer.csv and are recorded in the design notes. |
 | `make detector-sweep`, `make comparator-offset`, `make crossings` | Design runs outside CI, recorded in the design notes. |
 | `make bench BENCH=transfer CORNER=ss_hot` | Runs one bench at one corner. |
 
