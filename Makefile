@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all ctrl layout layout-png system bench detector-sweep comparator-offset crossings model-records unit ctrl-test signoff pending test clean
+.PHONY: all ctrl layout layout-png system bench detector-sweep comparator-offset crossings mismatch-transfer model-records unit ctrl-test signoff pending test clean
 
 all: ctrl layout
 
@@ -53,6 +53,15 @@ crossings: ctrl
 	    gate_reference_block detector_check_block transfer powerdown --corner $(CROSSINGS) \
 	    --out build/signoff/crossings > build/crossings.txt 2>&1; status=$$?; \
 	    cat build/crossings.txt; exit $$status
+
+# transfer deck over 30 mismatch samples at ss_cold and ss_hot, outside CI; the figures of
+# every sample are kept in build/mismatch_transfer.csv
+mismatch-transfer: ctrl layout
+	@mkdir -p build
+	signoff sim -j 6 benches/mismatch/transfer.toml transfer --corner ss_cold,ss_hot \
+	    --out build/signoff/mismatch > build/mismatch_transfer.txt 2>&1; status=$$?; \
+	    cat build/mismatch_transfer.txt; \
+	    cp build/signoff/mismatch/spec/values.csv build/mismatch_transfer.csv 2>/dev/null; exit $$status
 
 # model records too long for CI: the model characterised at one corner, then a full input
 # sweep and 200 bursts in Icarus, written to doc/model_records.rst

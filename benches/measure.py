@@ -181,7 +181,7 @@ def system(folder, params):
 
 def transfer(folder, params):
     data = load(os.path.join(folder, "transfer.dat"), ["vout", "servo_err", "isupply", "vg", "footer_drop",
-                                                        "servo_tail", "footer_amp_tail", "vlob", "vfg"])
+                                                        "servo_tail", "footer_amp_tail", "vlob", "vfg", "ipair"])
     time = data["time"]
     start, level, count = params["tstart"], params["tlevel"], int(params["levels"])
     vdd = params["vdd"]
@@ -218,13 +218,14 @@ def transfer(folder, params):
     mask = select(time, start, start + 3 * level)
     supply = float(np.mean(data["isupply"][mask])) * vdd
     mean = {name: float(np.mean(data[name][mask])) for name in
-            ("vg", "footer_drop", "servo_tail", "footer_amp_tail", "vlob", "vfg")}
+            ("vg", "footer_drop", "servo_tail", "footer_amp_tail", "vlob", "vfg", "ipair")}
     return {"cg_db": small, "op1db_dbm": op1db, "supply_mw": supply * 1e3,
             "vg_v": mean["vg"], "footer_drop_mv": mean["footer_drop"] * 1e3,
             "footer_margin_mv": (mean["footer_drop"] - FOOTER_LEAST_DROP_V) * 1e3,
             "servo_tail_mv": mean["servo_tail"] * 1e3, "footer_amp_tail_mv": mean["footer_amp_tail"] * 1e3,
             "vlob_v": mean["vlob"], "vlob_headroom_mv": (vdd - VLOB_HEADROOM_V - mean["vlob"]) * 1e3,
-            "vfg_v": mean["vfg"], "vfg_headroom_mv": (vdd - mean["vfg"]) * 1e3}
+            "vfg_v": mean["vfg"], "vfg_headroom_mv": (vdd - mean["vfg"]) * 1e3,
+            "pair_current_ma": mean["ipair"] * 1e3}
 
 
 def leakage(folder, params):

@@ -30,9 +30,12 @@ CATEST ATEST 0 5p
 
 .control
 * run awake
+* The footer units carry the pair current; the extracted core keeps the schematic's names.
+save @n.xdut.xcore.xf1.nsg13_lv_nmos[ids] @n.xdut.xcore.xf2.nsg13_lv_nmos[ids] @n.xdut.xcore.xf3.nsg13_lv_nmos[ids] @n.xdut.xcore.xf4.nsg13_lv_nmos[ids] @n.xdut.xcore.xf5.nsg13_lv_nmos[ids] @n.xdut.xcore.xf6.nsg13_lv_nmos[ids] @n.xdut.xcore.xf7.nsg13_lv_nmos[ids] @n.xdut.xcore.xf8.nsg13_lv_nmos[ids] @n.xdut.xcore.xf9.nsg13_lv_nmos[ids] @n.xdut.xcore.xf10.nsg13_lv_nmos[ids]
 save v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vg) v(xdut.vlob) v(xdut.vfg) v(xdut.xcore.src) v(xdut.xservo.ts) v(xdut.xservo.tss1) v(xdut.xbias.fat) v(xdut.xbias.fts1) i(vdd) i(vib)
 tran 10p 500n 0 10p
-linearize v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vg) v(xdut.vlob) v(xdut.vfg) v(xdut.xcore.src) v(xdut.xservo.ts) v(xdut.xservo.tss1) v(xdut.xbias.fat) v(xdut.xbias.fts1) i(vdd) i(vib)
+let ipair = @n.xdut.xcore.xf1.nsg13_lv_nmos[ids] + @n.xdut.xcore.xf2.nsg13_lv_nmos[ids] + @n.xdut.xcore.xf3.nsg13_lv_nmos[ids] + @n.xdut.xcore.xf4.nsg13_lv_nmos[ids] + @n.xdut.xcore.xf5.nsg13_lv_nmos[ids] + @n.xdut.xcore.xf6.nsg13_lv_nmos[ids] + @n.xdut.xcore.xf7.nsg13_lv_nmos[ids] + @n.xdut.xcore.xf8.nsg13_lv_nmos[ids] + @n.xdut.xcore.xf9.nsg13_lv_nmos[ids] + @n.xdut.xcore.xf10.nsg13_lv_nmos[ids]
+linearize v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.vg) v(xdut.vlob) v(xdut.vfg) v(xdut.xcore.src) v(xdut.xservo.ts) v(xdut.xservo.tss1) v(xdut.xbias.fat) v(xdut.xbias.fts1) i(vdd) i(vib) ipair
 let vout = v(outp) - v(outn)
 let servo_err = (v(xdut.dp) + v(xdut.dn)) / 2 - v(xdut.vg)
 let vlob = v(xdut.vlob)
@@ -44,7 +47,7 @@ let footer_amp_tail = v(xdut.xbias.fat) - v(xdut.xbias.fts1)
 let isupply = -i(vdd) - i(vib)
 set wr_singlescale
 set wr_vecnames
-wrdata transfer.dat vout servo_err vlob vfg footer_drop vg servo_tail footer_amp_tail isupply
+wrdata transfer.dat vout servo_err vlob vfg footer_drop vg servo_tail footer_amp_tail isupply ipair
 shell sh "$ROOT/benches/cpu_time.sh"
 .endc
 .end
