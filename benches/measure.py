@@ -412,24 +412,25 @@ def smooth(time, signal, width):
 
 def overshoot(time, signal, step_time, settle, edge=0.0):
     """Peak overshoot of a step response and the ripple of its record, both as fractions of the step."""
-    # read the level before the step, short of where smoothing over edge shows it
-    before_mask = select(time, step_time - settle / 4, step_time - edge)
-    before = float(np.mean(signal[before_mask]))
-
-    # The settled level is a line over the second half of the settle time, taken back to the
-    # peak, so that a slow tail far below the loop's bandwidth (the droop of the baseband
-    # coupling capacitors) does not read as overshoot.
+    # The levels before and after the step are lines, each taken to the step, so that a slow
+    # drift far below the loop's bandwidth (the wake-up tail of the bias before the step, the
+    # droop of the baseband coupling capacitors after it) reads neither as overshoot nor as
+    # ripple. The level before is read short of where smoothing over edge shows the step; the
+    # level after over the second half of the settle time.
+    early = select(time, step_time - settle / 4, step_time - edge)
     late = select(time, step_time + settle / 2, step_time + settle)
-    slope, level = np.polyfit(time[late] - step_time, signal[late], 1)
-    settled = level + slope * (time - step_time)
-    change = level - before
+    slope_before, level_before = np.polyfit(time[early] - step_time, signal[early], 1)
+    slope_after, level_after = np.polyfit(time[late] - step_time, signal[late], 1)
+    before = level_before + slope_before * (time - step_time)
+    settled = level_after + slope_after * (time - step_time)
+    change = level_after - level_before
     if abs(change) < 1e-6:
         raise MeasureError("step too small to read")
 
-    # read the peak against the settled line, and the ripple about both levels
+    # read the peak against both lines, and the ripple about them
     after = (time > step_time) & (time < step_time + settle)
-    peak = np.max((signal[after] - before) / (settled[after] - before))
-    ripple = max(np.max(np.abs(signal[before_mask] - before)), np.max(np.abs(signal[late] - settled[late])))
+    peak = np.max((signal[after] - before[after]) / (settled[after] - before[after]))
+    ripple = max(np.max(np.abs(signal[early] - before[early])), np.max(np.abs(signal[late] - settled[late])))
     return float(peak - 1.0), float(ripple / abs(change))
 
 

@@ -1,7 +1,7 @@
 Melora loop stability
 * servo: current step into its drain common-mode sense, LO running; feedback: differential step at
 * the baseband source, LO running; footer loop: loop gain by injection, awake with the LO stopped
-.param flo=2.4e9 alo=0.3 icm_step=10u tservo=200n vstep=0.002 tfeed=340n vpd_start={vdd}
+.param flo=2.4e9 alo=0.3 icm_step=30u tservo=200n vstep=0.02 tfeed=420n vpd_start={vdd}
 .option method=gear
 
 VDD VDD 0 {vdd}
@@ -40,7 +40,7 @@ CATEST ATEST 0 5p
 * The time step is 1/40 of the 2.4 GHz LO period, so that a moving average over whole periods
 * of the linearized record cancels the LO exactly.
 save v(bbp) v(bbn) v(xdut.dp) v(xdut.dn) v(xdut.vg)
-tran 10.4166667p 370n 0 10.4166667p
+tran 10.4166667p 450n 0 10.4166667p
 linearize v(bbp) v(bbn) v(xdut.dp) v(xdut.dn) v(xdut.vg)
 let vgate = v(bbp) - v(bbn)
 let drain_cm = (v(xdut.dp) + v(xdut.dn)) / 2

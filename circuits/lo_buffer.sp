@@ -85,7 +85,7 @@ xccp GP drivep cap_cmim w=67u l=67u $ 6.8 pF, 11 times the quad gate for a ratio
 xccn GN driven cap_cmim w=67u l=67u
 
 * gate bias
-xrbp GP VLOB VSS rppd w=2u l=3.8u b=0 $ 500 ohm, 3.4 ns with the coupling capacitor, well above the servo crossover
+xrbp GP VLOB VSS rppd w=2u l=3.8u b=0 $ 500 ohm: with the coupling capacitor a 47 MHz pole in the servo loop, which its Miller capacitor allows for
 xrbn GN VLOB VSS rppd w=2u l=3.8u b=0
 
 .ends lo_buffer

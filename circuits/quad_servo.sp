@@ -54,7 +54,7 @@ XSS9 MSS9 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=
 
 * Miller compensation with nulling resistor
 XRZ X1 XZ VSS rppd w=2u l=7.6u b=0 $ 1 kohm, above 1/gm of XMO for a left-half-plane zero
-XCC XZ VLOB cap_cmim w=58u l=58u $ 5 pF: 27 V/us of slew from the tail, crossover under the VLOB pole
+XCC XZ VLOB cap_cmim w=68u l=68u $ 6.9 pF: crossover low enough beside the 47 MHz bias pole of the LO buffer; 22 V/us of slew from the tail
 
 * VLOB reservoir
 * The LO drivers start from rest low at wake and push about 7.5 pC through the bias resistors

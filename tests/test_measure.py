@@ -709,11 +709,11 @@ def test_command_line_fails_on_missing_data(tmp_path, monkeypatch, capsys):
 
 # stability bench file
 
-STABILITY = {"tservo": 200e-9, "servo_settle": 130e-9, "tfeed": 340e-9, "feed_settle": 25e-9}
+STABILITY = {"tservo": 200e-9, "servo_settle": 200e-9, "tfeed": 420e-9, "feed_settle": 25e-9}
 
 
-def stability_record(folder, servo_zeta, feedback_zeta):
-    time = record(370e-9, 1 / (40 * measure.FLO))
+def stability_record(folder, servo_zeta, feedback_zeta, drift=0.0):
+    time = record(450e-9, 1 / (40 * measure.FLO))
 
     def step(at, zeta, frequency):
         since = np.maximum(time - at, 0)
@@ -721,7 +721,7 @@ def stability_record(folder, servo_zeta, feedback_zeta):
         return np.where(time > at, shape, 0.0)
 
     write(folder, "stability.dat", {"time": time, "vgate": 0.004 * step(STABILITY["tfeed"], feedback_zeta, 300e6),
-                                    "drain_cm": 0.4 - 0.002 * step(STABILITY["tservo"], servo_zeta, 20e6),
+                                    "drain_cm": 0.4 - 0.002 * step(STABILITY["tservo"], servo_zeta, 20e6) + drift * time,
                                     "vg": np.full_like(time, 0.4), "servo_err": np.zeros_like(time)})
     injection_record(folder, "footer")
 
@@ -736,6 +736,17 @@ def test_stability_reads_each_loop(tmp_path):
     assert figures["footer_pm_deg"] == pytest.approx(margin, abs=0.02)
     assert figures["footer_crossover_hz"] == pytest.approx(crossover, rel=1e-3)
     assert figures["footer_loop_gain_db"] == pytest.approx(low_gain, abs=1e-3)
+
+
+def test_stability_slow_drift_is_neither_ripple_nor_overshoot(tmp_path):
+    # a wake-up tail of 20 mV/us under the servo step, as large as the step over 100 ns
+    stability_record(tmp_path, 0.5, 0.3)
+    still = measure.stability(str(tmp_path), STABILITY)
+    stability_record(tmp_path, 0.5, 0.3, drift=2e4)
+    figures = measure.stability(str(tmp_path), STABILITY)
+    assert figures["servo_ripple_pct"] == pytest.approx(still["servo_ripple_pct"], abs=0.01)
+    assert figures["servo_overshoot_pct"] == pytest.approx(still["servo_overshoot_pct"], abs=0.1)
+    assert figures["servo_pm_deg"] == pytest.approx(51.8, abs=1.5)
 
 
 @pytest.mark.parametrize("servo_zeta, feedback_zeta", [(1.0, 0.3), (0.5, 1.0)])
