@@ -269,7 +269,10 @@ Findings of the third review
        gate-reference buffer) take their margin from the AC loop gain by
        injection, and the others from steps large enough to resolve.
      - rows footer_stability and gate_reference_stability from AC loop
-       gain, servo_stability and feedback_stability from resolved steps.
+       gain, servo_stability from a resolved 30 uA step (Miller capacitor
+       raised to 6.9 pF). feedback_stability stays open in signoff/pending:
+       the loop's return ratio is about 0.6 and has no crossover, and its
+       20 mV step resolves no overshoot at tt, ss_hot and ff_hot.
    * - 26
      - The finger regrouping merged a whole group into one device when its
        count stopped matching the schematic, though every instance carries
