@@ -25,8 +25,8 @@ class MeasureError(Exception):
     pass
 
 
-def load(path, names):
-    """Read an ngspice wrdata file with one scale and a header row."""
+def read_table(path, scale, least_columns):
+    """Header and rows of an ngspice wrdata file whose first column is scale, each row checked."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     with open(path) as handle:
@@ -35,12 +35,18 @@ def load(path, names):
             data = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
             raise MeasureError(f"{path}: unreadable line ({error})")
-    if len(header) < 2 or header[0] != "time":
-        raise MeasureError(f"{path}: no header with a time column")
+    if len(header) < least_columns or header[0] != scale:
+        raise MeasureError(f"{path}: no header with a {scale} column")
     if data.shape[0] < 10 or data.shape[1] != len(header):
         raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for {len(header)} names")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: values that are not finite")
+    return header, data
+
+
+def load(path, names):
+    """Read an ngspice wrdata file with one scale and a header row."""
+    header, data = read_table(path, "time", 2)
     columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
     missing = [name for name in names if name.lower() not in columns]
     if missing:
@@ -448,20 +454,9 @@ def phase_margin_deg(overshoot_fraction, ripple_fraction):
 
 def load_ac(path, names):
     """Read an ngspice wrdata file of complex vectors against frequency, with a header row."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise MeasureError(f"{path}: unreadable line ({error})")
-    if len(header) < 3 or header[0] != "frequency" or len(header) % 2 == 0:
+    header, data = read_table(path, "frequency", 3)
+    if len(header) % 2 == 0:
         raise MeasureError(f"{path}: no header of a frequency column and complex columns")
-    if data.shape[0] < 10 or data.shape[1] != len(header):
-        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for {len(header)} names")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: values that are not finite")
 
     # wrdata writes each complex vector as a real and an imaginary column under one name
     columns = {}

@@ -150,33 +150,18 @@ def test_missing_schematic_fails(tmp_path):
     assert "schematic.sp" in result.stderr
 
 
-def test_garbled_width_fails(tmp_path):
-    fingers = [FINGERS[0].replace("w=1u", "w=1uu")] + FINGERS[1:]
+@pytest.mark.parametrize("change, message", [
+    (lambda line: line.replace("w=1u", "w=1uu"), "unreadable device"),
+    (lambda line: line.replace("ad=0.5p ", ""), "unreadable junction"),
+    (lambda line: line[:20], "3 fingers extracted, 4 expected"),
+    (lambda line: line.replace(" ad=", "\n+ ad="), "continuation lines"),
+], ids=["garbled_width", "missing_junction", "truncated_line", "continuation_line"])
+def test_broken_finger_line_fails(tmp_path, change, message):
+    fingers = [change(FINGERS[0])] + FINGERS[1:]
     result, merged = run(tmp_path, extraction(fingers))
     assert result.returncode != 0
     assert merged is None
-    assert "unreadable device" in result.stderr
-
-
-def test_missing_junction_fails(tmp_path):
-    fingers = [FINGERS[0].replace("ad=0.5p ", "")] + FINGERS[1:]
-    result, _ = run(tmp_path, extraction(fingers))
-    assert result.returncode != 0
-    assert "unreadable junction" in result.stderr
-
-
-def test_truncated_line_fails(tmp_path):
-    fingers = [FINGERS[0][:20]] + FINGERS[1:]
-    result, _ = run(tmp_path, extraction(fingers))
-    assert result.returncode != 0
-    assert "3 fingers extracted, 4 expected" in result.stderr
-
-
-def test_continuation_line_fails(tmp_path):
-    fingers = [FINGERS[0].replace(" ad=", "\n+ ad=")] + FINGERS[1:]
-    result, _ = run(tmp_path, extraction(fingers))
-    assert result.returncode != 0
-    assert "continuation lines" in result.stderr
+    assert message in result.stderr
 
 
 def test_missing_ends_fails(tmp_path):
