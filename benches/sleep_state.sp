@@ -47,5 +47,10 @@ alterparam cbb=100n
 alterparam vgp=$&sleep_gp
 alterparam vgn=$&sleep_gn
 alterparam precharge=1
+* Where gmin and source stepping fail on this second solve, as the run log shows, the fallback
+* pseudo-transient takes 10 ns steps: with 100 ns steps it stopped on a time step too small in
+* one ss_cold mismatch sample of the transfer deck (make mismatch-transfer), where 10 ns steps
+* solved it.
+optran 0 0 0 10n 500u 0
 reset
 .endc
