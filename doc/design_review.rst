@@ -227,7 +227,8 @@ Findings of the third review
        bias_window_footer_3sigma, bias_window_vfg and
        bias_window_vfg_3sigma (30 samples at ss_cold and ss_hot); the
        mismatch transfer run at both slow corners (make mismatch-transfer),
-       recorded in the design notes.
+       recorded in the design notes: open, since 12 of 30 ss_hot samples
+       stop on the servo guard (signoff/pending).
    * - 21
      - ss_hot transfer: 3.48 dB on the schematic, 2.75 dB extracted. DP
        and DN carry about 525 fF of wiring each and SRC 820 fF, because
