@@ -150,16 +150,31 @@ def corner_cells(row, figures, corners, once=False):
     typical = [corner["name"] for corner in corners if corner.get("process") == "tt"]
     wanted = row.get("corners") or (typical if row.get("samples") else corner_names)
     by_corner = {}
+    statistics = {}
     for where, value in figures:
-        words = where.split()
-        if words[0] not in corner_names:
+        # a row with a statistic has its figures at "corner, statistic of N samples": one for
+        # sigma, and the two ends mean - 3 sigma and mean + 3 sigma for 3sigma
+        place, _, statistic = where.partition(", ")
+        words = place.split()
+        if not words or words[0] not in corner_names:
             raise DatasheetError(f"row {row['name']} has a figure at {where!r}, which is not a corner")
+        if statistic:
+            if not row.get("statistic") or len(words) != 1:
+                raise DatasheetError(f"row {row['name']} has an unexpected figure at {where!r}")
+            statistics.setdefault(words[0], (statistic, []))[1].append(value)
+            continue
         sample = int(words[2]) if len(words) == 3 and words[1] == "sample" else None
         by_corner.setdefault(words[0], []).append((value, sample))
     cells = []
     for corner in corner_names:
         found = by_corner.get(corner, [])
-        if corner not in wanted and not found:
+        if corner in statistics:
+            statistic, found_values = statistics[corner]
+            if len(found_values) > 2:
+                raise DatasheetError(f"row {row['name']} has {len(found_values)} figures at {corner}")
+            text = " to ".join(f"{value:.4g}" for value in sorted(found_values))
+            cells.append(f"{text} ({statistic})")
+        elif corner not in wanted and not found:
             cells.append("")
         elif not found:
             cells.append("not measured")
