@@ -227,8 +227,8 @@ def transfer(folder, params):
 
     # servo and gain settled before the first level
     guard_servo(time, data["servo_err"], start - WINDOW / 2, start)
-    _, lead_in = window_gains(time, data["vout"], 2 * params["abb0"], start - 2 * WINDOW, start)
-    _, lead_in_change = settled(lead_in, GAIN_SETTLE_DB, "lead-in gain (dB)")
+    _, pre_step = window_gains(time, data["vout"], 2 * params["abb0"], start - 2 * WINDOW, start)
+    _, pre_step_change = settled(pre_step, GAIN_SETTLE_DB, "gain before the first step (dB)")
 
     # each level: settle half a level, then fit the second half
     rows = []
@@ -260,7 +260,7 @@ def transfer(folder, params):
     supply = float(np.mean(data["isupply"][mask])) * vdd
     mean = {name: float(np.mean(data[name][mask])) for name in
             ("vg", "footer_drop", "servo_tail", "footer_amp_tail", "vlob", "vfg", "ipair")}
-    return {"cg_db": small, "lead_in_change_db": lead_in_change, "op1db_dbm": op1db, "supply_mw": supply * 1e3,
+    return {"cg_db": small, "pre_step_change_db": pre_step_change, "op1db_dbm": op1db, "supply_mw": supply * 1e3,
             "vg_v": mean["vg"], "footer_drop_mv": mean["footer_drop"] * 1e3,
             "servo_tail_mv": mean["servo_tail"] * 1e3, "footer_amp_tail_mv": mean["footer_amp_tail"] * 1e3,
             "vlob_v": mean["vlob"], "vlob_headroom_mv": (vdd - VLOB_HEADROOM_V - mean["vlob"]) * 1e3,

@@ -345,15 +345,15 @@ def transfer_columns(time, vout, supply):
 TRANSFER = {"tstart": 160e-9, "tlevel": 20e-9, "levels": 15, "abb0": 0.004, "stepdb": 2, "vdd": 1.2}
 
 
-def transfer_vout(time, lead_in_step_db=0.0):
+def transfer_vout(time, pre_step_db=0.0):
     """Steps as the deck makes them, with the lowest level from time zero, into a gain of 2 that
-    compresses to a hard limit of 0.2 V peak; the lead-in's last period is lead_in_step_db off."""
+    compresses to a hard limit of 0.2 V peak; the last period before the first step is pre_step_db off."""
     start, level = TRANSFER["tstart"], TRANSFER["tlevel"]
     index = np.maximum(0, np.floor((time - start + STEP / 2) / level))
     source = 2 * TRANSFER["abb0"] * 10 ** (TRANSFER["stepdb"] * index / 20)
     out = 0.2 * np.tanh(2.0 * source / 0.2)
     last_period = (time >= start - measure.WINDOW - STEP / 2) & (time < start - STEP / 2)
-    out = np.where(last_period, out * 10 ** (lead_in_step_db / 20), out)
+    out = np.where(last_period, out * 10 ** (pre_step_db / 20), out)
     return out * np.cos(2 * math.pi * measure.FUSB * time)
 
 
@@ -375,23 +375,23 @@ def test_transfer_finds_compression(tmp_path):
     assert figures["pair_current_ma"] == pytest.approx(12.1)
 
 
-def test_transfer_settled_lead_in(tmp_path):
+def test_transfer_settled_pre_step(tmp_path):
     time = record(460e-9)
     write(tmp_path, "transfer.dat", transfer_columns(time, transfer_vout(time, 0.03), 0.015))
     figures = measure.transfer(str(tmp_path), TRANSFER)
-    assert figures["lead_in_change_db"] == pytest.approx(0.03, abs=1e-3)
+    assert figures["pre_step_change_db"] == pytest.approx(0.03, abs=1e-3)
     assert figures["cg_db"] == pytest.approx(12.04, abs=0.05)
 
 
 @pytest.mark.parametrize("step_db", [0.1, -0.1])
-def test_transfer_unsettled_lead_in_fails(tmp_path, step_db):
+def test_transfer_unsettled_before_step_fails(tmp_path, step_db):
     time = record(460e-9)
     write(tmp_path, "transfer.dat", transfer_columns(time, transfer_vout(time, step_db), 0.015))
     with pytest.raises(measure.MeasureError):
         measure.transfer(str(tmp_path), TRANSFER)
 
 
-def test_transfer_without_lead_in_fails(tmp_path):
+def test_transfer_without_periods_before_step_fails(tmp_path):
     time = record(460e-9)
     vout = np.where(time >= TRANSFER["tstart"], transfer_vout(time), 0.0)
     write(tmp_path, "transfer.dat", transfer_columns(time, vout, 0.015))
