@@ -15,11 +15,12 @@ SPCN PCN BBN PCC 0 sw_precharge
 .model sw_precharge sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
 
 .control
-* solve every operating point by pseudo-transient
-* At ss and -40 C Newton's method fails from some starts and not from others, so it is skipped,
-* with gmin and source stepping, and each operating point is a 500 us pseudo-transient in
-* 100 ns steps, which covers the gate reference's start-up there (about 180 us in the powerup
-* deck); longer steps hit the same non-convergence as Newton.
+* operating points, with a pseudo-transient as the last fallback
+* At ss and -40 C Newton's method fails from some starts and not from others. optran's first
+* three flags are 0 here, yet the decks' run logs show dynamic gmin, true gmin and source
+* stepping still tried, most operating points found by dynamic gmin stepping, and only then the
+* fallback: a 500 us pseudo-transient in 100 ns steps, which covers the gate reference's start-up
+* there (about 180 us in the powerup deck); longer steps hit the same non-convergence as Newton.
 optran 0 0 0 100n 500u 0
 
 * solve the sleep state with the coupling capacitors at 1 nF
