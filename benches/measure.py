@@ -136,6 +136,19 @@ def settled(values, tolerance, what):
     return float(np.mean(values[-2:])), change
 
 
+def gain_and_wake(time, vout, source_peak, release, last, stop):
+    """Final gain, the mean of the last two whole periods from the release to last, which must
+    agree; and the wake-up against it, in one-period windows a quarter period apart that end from
+    a period after the release up to stop. Returns the gain, its last change, the windows' gains
+    and the wake-up."""
+    _, periods = window_gains(time, vout, source_peak, release, last)
+    final_gain, final_change = settled(periods, GAIN_SETTLE_DB, "gain (dB)")
+    ends = np.arange(release + WINDOW, stop + 1e-15, WINDOW / 4)
+    gains = np.array([sideband_gain_db(tone(time, vout, FUSB, end - WINDOW, end), source_peak) for end in ends])
+    wake = settle_time(ends, gains, final_gain, 1.0) - release
+    return final_gain, final_change, gains, wake
+
+
 def output_dbm(peak):
     return 10 * math.log10((abs(peak) / math.sqrt(2)) ** 2 / RLOAD_DIFF / 1e-3)
 
@@ -169,13 +182,7 @@ def system(folder, params):
     finished = (time > release) & (time < tone_off) & (data["v(done)"] > vdd / 2)
     check_end = time[np.argmax(finished)] if np.any(finished) else tone_off
     last = release + math.floor((check_end - release) / WINDOW + 1e-6) * WINDOW
-    _, periods = window_gains(time, data["vout"], source_peak, release, last)
-    final_gain, final_change = settled(periods, GAIN_SETTLE_DB, "gain (dB)")
-
-    # wake-up against the final gain, in one-period windows a quarter period apart
-    ends = np.arange(release + WINDOW, tone_off + 1e-15, WINDOW / 4)
-    gains = np.array([sideband_gain_db(tone(time, data["vout"], FUSB, end - WINDOW, end), source_peak) for end in ends])
-    wake = settle_time(ends, gains, final_gain, 1.0) - release
+    final_gain, final_change, gains, wake = gain_and_wake(time, data["vout"], source_peak, release, last, tone_off)
 
     # servo error, VLOB and the gate common mode over the tone's last two windows
     final = select(time, tone_off - 2 * WINDOW, tone_off)
@@ -215,6 +222,79 @@ def system(folder, params):
         "check_pass": int(done and passed),
         "nosignal_check_pass": int(passed_off),
         "nosignal_det_diff_mv": float(np.mean(data["det_diff"][sampling])) * 1e3,
+    }
+
+
+def first_edge(time, signal, after, level, falling):
+    """First time after `after` where signal crosses level in the given direction."""
+    beyond = (signal < level) if falling else (signal > level)
+    found = np.nonzero((time > after) & beyond)[0]
+    if len(found) == 0:
+        return None
+    return float(time[found[0]])
+
+
+def first_wake(folder, params):
+    """Wake-up from the end of the first-wake period, read from PD's fall.
+
+    The controller lowers PRE at the end of its count and PD a clock later. The final gain is the
+    mean of the record's last two whole periods after the release, which must agree.
+    """
+    data = load(os.path.join(folder, "first_wake.dat"), ["vout", "servo_err", "vg", "v(pd)", "v(pre)", "v(ready)"])
+    time = data["time"]
+    stop = time[-1]
+    vdd = params["vdd"]
+    source_peak = 2 * params["abb"]
+    half = vdd / 2
+
+    # the run starts at the end of the first-wake period, PD and PRE high
+    if data["v(pd)"][0] < half or data["v(pre)"][0] < half:
+        raise MeasureError("PD and PRE must both be high at the start of the run")
+    pre_fall = first_edge(time, data["v(pre)"], 0.0, half, True)
+    if pre_fall is None:
+        raise MeasureError("PRE did not fall")
+    release = first_edge(time, data["v(pd)"], 0.0, half, True)
+    if release is None or release < pre_fall:
+        raise MeasureError("PD did not fall after PRE")
+    ready = first_edge(time, data["v(ready)"], release, half, False)
+    if ready is None:
+        raise MeasureError("ready did not rise")
+
+    # final gain from the last two whole periods, and the wake-up against it
+    last = release + math.floor((stop - release) / WINDOW + 1e-6) * WINDOW
+    final_gain, final_change, _, wake = gain_and_wake(time, data["vout"], source_peak, release, last, last)
+    error = guard_servo(time, data["servo_err"], last - 2 * WINDOW, last)
+
+    # VG over the 5 ns before the release against the 5 ns before PRE falls: the gate reference's
+    # own step as it leaves the precharge, before the blocks wake
+    vg_before = float(np.mean(data["vg"][select(time, pre_fall - 5e-9, pre_fall)]))
+    vg_release = float(np.mean(data["vg"][select(time, release - 5e-9, release)]))
+    return {
+        "cg_db": final_gain,
+        "cg_last_change_db": final_change,
+        "wake_ns": wake * 1e9,
+        "ready_margin_ns": (ready - release - wake) * 1e9,
+        "pre_to_pd_ns": (release - pre_fall) * 1e9,
+        "vg_step_mv": (vg_release - vg_before) * 1e3,
+        "servo_error_mv": abs(error) * 1e3,
+    }
+
+
+def precharge_exit(folder, params):
+    """VG in 5 ns means after PRE falls, against the 5 ns before, with PD held high."""
+    data = load(os.path.join(folder, "precharge_exit.dat"), ["vg", "vref"])
+    time = data["time"]
+    edge = params["tpre"]
+    vg_before = float(np.mean(data["vg"][select(time, edge - 5e-9, edge)]))
+    vref_before = float(np.mean(data["vref"][select(time, edge - 5e-9, edge)]))
+    _, means = window_means(time, data["vg"], edge, time[-1], 5e-9)
+    step = means - vg_before
+    return {
+        "vg_before_v": vg_before,
+        "vg_rise_mv": float(np.max(step)) * 1e3,
+        "vg_fall_mv": float(-np.min(step)) * 1e3,
+        "vg_end_mv": float(step[-1]) * 1e3,
+        "vref_end_mv": (float(data["vref"][-1]) - vref_before) * 1e3,
     }
 
 
@@ -553,7 +633,7 @@ def stability(folder, params):
     return figures
 
 
-BENCHES = {"system": system, "transfer": transfer, "leakage": leakage,
+BENCHES = {"system": system, "first_wake": first_wake, "precharge_exit": precharge_exit, "transfer": transfer, "leakage": leakage,
            "return_loss": return_loss, "powerdown": powerdown, "bias_window": bias_window, "powerup": powerup, "stability": stability,
            "detector_load": detector_load}
 

@@ -26,7 +26,8 @@ optran 0 0 0 100n 500u 0
 * solve the sleep state with the coupling capacitors at 1 nF
 * The capacitors carry no current in the solution, so their value does not change it; at
 * 100 nF the keepers would take milliseconds of pseudo-transient to charge them. At 1 fF the
-* PRE-boosted buffer ended the pseudo-transient at 0.32 V in the powerup deck, unsettled.
+* earlier buffer, whose tail PRE raised, ended the pseudo-transient at 0.32 V in the powerup
+* deck, unsettled.
 alterparam asleep=1
 alterparam cbb=1n
 reset

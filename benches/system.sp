@@ -42,6 +42,12 @@ VPRE PRE 0 0
 VDE DET_EN 0 0
 VTE TEST_EN 0 0
 .else
+* The controller is built with no first-wake count, because this run starts from the settled
+* sleep state that the count exists to reach (the first_wake deck runs the count's end).
+.model melora_ctrl d_cosim simulation="ivlng" delay=50p sim_args=["$ROOT/build/ctrl/melora_ctrl.vvp"]
+* the check is requested at tcheck, released at tbboff and requested again at tcheck2
+VCHK CHKS 0 pwl(0 0 {tcheck} 0 {tcheck+tedge} {vdd} {tbboff} {vdd} {tbboff+tedge} 0 {tcheck2} 0
++ {tcheck2+tedge} {vdd})
 .include "$ROOT/benches/controller.sp"
 .endif
 

@@ -53,8 +53,8 @@ The analog top level is the subcircuit ``melora`` in circuits/melora.sp.
    * - PRE
      - input
      - First-wake precharge, active high. It bypasses the gate keepers
-       and boosts the gate reference while the input coupling capacitors
-       charge.
+       and switches in the gate reference's precharge output stage while
+       the input coupling capacitors charge.
    * - DET_EN
      - input
      - Detector and comparator enable, active high.
@@ -202,9 +202,13 @@ Hold rst_n low while the supply comes up. After reset the controller holds PD
 and PRE high for 100000 clocks, which is 1 ms at 100 MHz. During this period
 the gate reference charges the off-chip coupling capacitors to VG through the
 bypassed keepers. An enable that arrives during the first-wake period is
-served when the period ends, and the ready output never rises before then.
+served when the period ends: the controller lowers PRE at the end of the
+count and PD on the next clock, and the ready output never rises before then.
 The first-wake charge row of the results gives the time that the gates take
-to reach VG within 1 mV at each corner.
+to reach VG within 1 mV at each corner. The first wake after a reset takes no
+longer than any other: the first-wake rows of the results give its wake-up
+from PD's release, and the time by which ready follows the gain's arrival
+within 1 dB.
 
 The gate reference stays on in power-down and holds the inputs at VG, so the
 capacitors keep their charge through any length of sleep. Only the first
@@ -215,7 +219,8 @@ Enable and wake-up
 
 Raise enable to start the mixer. The controller lowers PD on the next clock
 and raises ready 20 clocks later. The gain is within 1 dB of its final value
-well before ready rises (the wake-up row of the results).
+well before ready rises, on the first wake after a reset as on any other (the
+wake-up and first-wake rows of the results).
 
 .. list-table::
    :header-rows: 1

@@ -339,3 +339,23 @@ Findings of the third review
        the slow corners, and the switch width and the buffer are sized
        from it.
      - Open. Built by the work that follows, the 5.8 GHz version.
+
+Faults found after the third review
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 32
+     - First wake after reset: VG leapt 0.2 V as PRE fell, a clock before
+       PD; wake-up 330 ns at tt.
+     - serious
+     - PRE switches a matched output stage and its sink together; tail
+       unchanged.
+     - first_wake bench, rows first_wake_wakeup, first_wake_ready.

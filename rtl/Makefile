@@ -7,13 +7,19 @@ BUILD := $(ROOT)/build/ctrl
 
 all: cosim
 
-# compiled design for d_cosim (simulation="ivlng")
-cosim: $(BUILD)/melora_ctrl.vvp
+# compiled designs for d_cosim (simulation="ivlng")
+cosim: $(BUILD)/melora_ctrl.vvp $(BUILD)/melora_ctrl_first_wake.vvp
 
-# The decks start from the settled sleep state, so they skip the first-wake count.
+# Most decks start from the settled sleep state, so they skip the first-wake count.
 $(BUILD)/melora_ctrl.vvp: $(ROOT)/rtl/melora_ctrl.sv $(ROOT)/rtl/Makefile
 	mkdir -p $(BUILD)
 	iverilog -g2012 -P melora_ctrl.FIRST_WAKE_CYCLES=0 -o $@ $<
+
+# The first_wake deck starts from the settled end of the first-wake period, whose state does not
+# depend on the count's length, and runs the controller's sequence from a count of 4 clocks.
+$(BUILD)/melora_ctrl_first_wake.vvp: $(ROOT)/rtl/melora_ctrl.sv $(ROOT)/rtl/Makefile
+	mkdir -p $(BUILD)
+	iverilog -g2012 -P melora_ctrl.FIRST_WAKE_CYCLES=4 -o $@ $<
 
 test:
 	$(ROOT)/tests/ctrl/run.sh

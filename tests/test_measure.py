@@ -357,6 +357,73 @@ def transfer_vout(time, pre_step_db=0.0):
     return out * np.cos(2 * math.pi * measure.FUSB * time)
 
 
+# first wake after a reset
+
+FIRST_WAKE = {"abb": 0.05, "vdd": 1.2}
+PRE_FALL, PD_FALL = 55e-9, 65e-9
+
+
+def first_wake_columns(time, settle_after, ready_after=200e-9, pre_fall=PRE_FALL, vg_step=0.0):
+    """A 5 dB gain that arrives settle_after the release, ready ready_after it, VG stepping by
+    vg_step when PRE falls."""
+    release = PD_FALL
+    gain_db = np.where(time >= release + settle_after, 5.0, -20.0)
+    # peak output for a gain in dB from 0.1 V peak across 100 ohm into 100 ohm
+    vout = 0.05 * 10 ** (gain_db / 20) * np.cos(2 * math.pi * measure.FUSB * time)
+    high = FIRST_WAKE["vdd"]
+    return {"time": time, "vout": vout, "servo_err": np.zeros_like(time),
+            "vg": 0.4 + np.where(time >= pre_fall, vg_step, 0.0),
+            "v(pd)": np.where(time >= release, 0.0, high),
+            "v(pre)": np.where(time >= pre_fall, 0.0, high),
+            "v(ready)": np.where(time >= release + ready_after, high, 0.0)}
+
+
+def test_first_wake_known_record(tmp_path):
+    time = record(330e-9)
+    write(tmp_path, "first_wake.dat", first_wake_columns(time, 40e-9, vg_step=-1e-3))
+    figures = measure.first_wake(str(tmp_path), FIRST_WAKE)
+    assert figures["cg_db"] == pytest.approx(5.0, abs=0.01)
+    # the first one-period window wholly after the gain arrives ends 60 ns after the release
+    assert figures["wake_ns"] == pytest.approx(60.0, abs=0.01)
+    assert figures["ready_margin_ns"] == pytest.approx(140.0, abs=0.01)
+    assert figures["pre_to_pd_ns"] == pytest.approx(10.0, abs=0.01)
+    assert figures["vg_step_mv"] == pytest.approx(-1.0, abs=1e-6)
+
+
+def test_first_wake_ready_before_gain(tmp_path):
+    time = record(330e-9)
+    write(tmp_path, "first_wake.dat", first_wake_columns(time, 150e-9, ready_after=100e-9))
+    figures = measure.first_wake(str(tmp_path), FIRST_WAKE)
+    assert figures["ready_margin_ns"] == pytest.approx(-70.0, abs=0.01)
+
+
+def test_first_wake_pd_before_pre_fails(tmp_path):
+    time = record(330e-9)
+    write(tmp_path, "first_wake.dat", first_wake_columns(time, 40e-9, pre_fall=75e-9))
+    with pytest.raises(measure.MeasureError):
+        measure.first_wake(str(tmp_path), FIRST_WAKE)
+
+
+def test_first_wake_without_ready_fails(tmp_path):
+    time = record(330e-9)
+    write(tmp_path, "first_wake.dat", first_wake_columns(time, 40e-9, ready_after=400e-9))
+    with pytest.raises(measure.MeasureError):
+        measure.first_wake(str(tmp_path), FIRST_WAKE)
+
+
+def test_precharge_exit_known_record(tmp_path):
+    time = np.arange(0, 1e-6, 0.2e-9)
+    # VG dips 2 mV for 20 ns after PRE falls at 10 ns, then ends 0.5 mV high
+    vg = 0.4 + np.where((time >= 10e-9) & (time < 30e-9), -2e-3, 0.0) + np.where(time >= 30e-9, 0.5e-3, 0.0)
+    write(tmp_path, "precharge_exit.dat", {"time": time, "vg": vg, "vref": np.full_like(time, 0.41)})
+    figures = measure.precharge_exit(str(tmp_path), {"tpre": 10e-9})
+    assert figures["vg_before_v"] == pytest.approx(0.4)
+    assert figures["vg_fall_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["vg_rise_mv"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["vg_end_mv"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["vref_end_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
 def test_transfer_finds_compression(tmp_path):
     params = TRANSFER
     time = record(460e-9)

@@ -15,7 +15,7 @@ subcircuit on the kit's sg13_lv devices, resistors and MIM capacitors.
                        ▼                          │
  IBIAS ─► bias ─VBP,VFG─► mixer_core (footer, pair, bleeders, RF1/RF2, keepers, PRE bypass | switch quad)
             ▲ VG       ▲ VG  ▲ DP/DN sensed         ▲ GP/GN (quad gates)
- gate_reference (always on; PRE boosts it)  │        │
+ gate_reference (always on; PRE: 2nd stage) │        │
             │ VG                            │        │
           quad_servo ───────────────────────┘── VLOB ──► lo_buffer ◄── LOP/LON
  OUTP/OUTN ─► envelope_detector ─VDET,VREFD─► latch_comparator ◄─ VTH ; ─DEC─► controller
@@ -161,7 +161,7 @@ prints.
 | VTH | input | Detector threshold, relative to VSS |
 | CLK | input | 100 MHz comparator clock |
 | PD | input | Power-down, high active |
-| PRE | input | First-wake precharge, high active: bypasses the gate keepers and boosts the gate reference while the coupling capacitors charge |
+| PRE | input | First-wake precharge, high active: bypasses the gate keepers and switches in the gate reference's precharge output stage while the coupling capacitors charge |
 | DET_EN, TEST_EN | input | Detector enable, and VDET routed to ATEST |
 | DEC | output | Comparator decision |
 | ATEST | output | Detector voltage on the DC test pin |
@@ -174,8 +174,11 @@ latches pass when at least 14 are high.
 After every reset the controller first holds PD and PRE high for
 FIRST_WAKE_CYCLES clocks (100 000, or 1 ms at 100 MHz), so that the off-chip
 input coupling capacitors charge to VG. An enable that arrives in this period
-is served when it ends. The d_cosim build (make -C rtl cosim) sets the count to
-zero, because the decks start from the settled sleep state.
+is served when it ends: PRE falls at the end of the count and PD on the next
+clock. The d_cosim build (make -C rtl cosim) sets the count to zero, because
+most decks start from the settled sleep state; a second build counts 4 clocks
+for the first_wake deck, which starts from the end of the first-wake period
+and runs that sequence.
 
 ## Tree
 
