@@ -2,7 +2,9 @@ Melora first power-up: gate reference start-up and input charge
 * LO stopped, PD and PRE high, every node and both coupling capacitors from 0 V
 .param flo=2.4e9 alo=0 tramp=20n
 .param up=0 vt_current=3.75u
-.option method=gear
+* gear, with reltol 1e-4: at the default reltol the run stopped with the time step too small
+* at tt and ss_cold during the reference's start-up (CI run on a clean clone of 32757a6)
+.option method=gear reltol=1e-4
 
 * supply ramp, or held up for the solved operating point
 .if (up == 1)
