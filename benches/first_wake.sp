@@ -2,9 +2,10 @@ Melora first wake after a reset, whole circuit with its controller
 * The run starts from the settled end of the first-wake period: supply up, PD and PRE high, the
 * coupling capacitors charged to VG. The controller is reset at time zero with enable raised
 * during its first-wake count, so that it lowers PRE at the end of the count and PD on the next
-* clock, as after any reset with enable pending. Its build counts 4 clocks: the state at the end
-* of the count does not depend on the count's length. The wake-up is read from PD's fall against
-* the gain settled at the end of the run, and ready must rise after the gain is within 1 dB.
+* clock, as after any reset with enable pending. Its build (rtl/Makefile) has a short count:
+* the state at the end of the count does not depend on the count's length. The wake-up is read
+* from PD's fall against the gain settled at the end of the run, and ready must rise after the
+* gain is within 1 dB.
 * timing and levels
 .param flo=2.4e9 alo=0.3 fbb=50e6 abb=0.05
 .param trst=20n ten=40n

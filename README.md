@@ -184,8 +184,8 @@ FIRST_WAKE_CYCLES clocks (100 000, or 1 ms at 100 MHz), so that the off-chip
 input coupling capacitors charge to VG. An enable that arrives in this period
 is served when it ends: PRE falls at the end of the count and PD on the next
 clock. The d_cosim build (make -C rtl cosim) sets the count to zero, because
-most decks start from the settled sleep state; a second build counts 4 clocks
-for the first_wake deck, which starts from the end of the first-wake period
+most decks start from the settled sleep state; a second build with a short
+count serves the first_wake deck, which starts from the end of the first-wake period
 and runs that sequence.
 
 ## Tree
