@@ -45,12 +45,13 @@ comparator-offset:
 	    --out build/signoff/offset > build/comparator_offset.txt 2>&1; status=$$?; \
 	    cat build/comparator_offset.txt; exit $$status
 
-# block benches and the transfer and power-down decks at the corner crossings, outside CI
-CROSSINGS := ss_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs,ff_cold
-crossings: ctrl
+# block benches and the transfer, power-down and stability decks at the corner crossings, outside
+# CI; build/signoff/crossings/spec/table.md judges the crossings' rows
+CROSSINGS := ss_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs,ff_hot_low_wcs,ff_cold
+crossings: ctrl layout
 	@mkdir -p build
 	signoff sim -j 6 benches/corners/crossings.toml core_block lo_buffer_block comparator_block \
-	    gate_reference_block detector_check_block transfer powerdown --corner $(CROSSINGS) \
+	    gate_reference_block detector_check_block transfer powerdown stability --corner $(CROSSINGS) \
 	    --out build/signoff/crossings > build/crossings.txt 2>&1; status=$$?; \
 	    cat build/crossings.txt; exit $$status
 

@@ -62,8 +62,12 @@ XSS1 FSS1 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=
 XFS2 VFG VBNL FSS2 VSS sg13_lv_nmos w=53.33u l=0.5u ng=12 as=14p ad=12p ps=70u pd=60u
 XSS2 FSS2 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
 
-* Miller compensation, about 20 MHz crossover with 1.2 pF of footer gates
-XRZF FAX FAZ VSS rppd w=2u l=7.6u b=0
+* Miller compensation with 1.2 pF of footer gates
+* The loop gain rises about fivefold where VG sits high against the pair's VGS (ff with wcs
+* passives), since the replica footer then runs at a small overdrive. About 3 kohm in series
+* puts the zero near the output pole, so that the margin holds at that 50 MHz crossover, while
+* the capacitor, and with it the 9 MHz crossover at ff_hot and the wake-up, stays as it was.
+XRZF FAX FAZ VSS rppd w=2u l=22.8u b=0
 XCCF FAZ VFG cap_cmim w=26u l=26u
 
 * footer off in power-down

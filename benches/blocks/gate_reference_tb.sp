@@ -93,7 +93,7 @@ op
 
 * start the later operating points from this one, and solve again where VG is not on VREF
 * At the fast corners the fallback ended with VG 22 to 48 mV above VREF: VG overshot while the
-* 100 nF capacitors charged, and with PRE low the buffer sinks only 0.1 to 0.2 uA. Newton
+* 100 nF capacitors charged, and with PRE low the buffer sinks only 0.08 to 0.25 uA. Newton
 * started from the fallback's end finds the settled point there. Where VG already follows VREF
 * the point is kept, because at ss_cold_bcs the second solve fails (time step too small in the
 * start-up stack) from the first one's end. The loop makes at most two more solves.
@@ -209,6 +209,8 @@ set overshoot_high = $&overshoot
 set vg_overshoot_high_pct = $&vg_overshoot_high_pct
 
 * ramp the supply from 0 V with every node at 0 V and PRE low
+* With PRE low the running output alone charges the 100 nF capacitors through the keepers, which
+* takes about 25 ms at ss_hot, so the record is 40 ms.
 echo step 4 of 5: start-up from a supply ramp
 alterparam pre_start = 0
 alterparam pre_level = 0
@@ -224,7 +226,7 @@ alterparam hint_drive = 0
 alterparam hint_mirror = 0
 alterparam hint_tail = 0
 reset
-tran 200n 6m uic
+tran 200n 40m uic
 let vg_error = abs(v(vg) - $vg_op) / $vg_op
 let vref_error = abs(v(xdut.vref) - $vref_op) / $vref_op
 let last_exit = 1e99
@@ -232,7 +234,7 @@ let vref_exit = 1e99
 let vg_end = 1e99
 meas tran last_exit when vg_error=0.01 cross=last
 meas tran vref_exit when vref_error=0.01 cross=last
-meas tran vg_end avg v(vg) from=5.9m to=6m
+meas tran vg_end avg v(vg) from=39.9m to=40m
 let failed = (last_exit gt 1e98) + (vref_exit gt 1e98) + (vg_end gt 1e98)
 let startup_us = (last_exit - 20n) * 1e6
 let vref_startup_us = (vref_exit - 20n) * 1e6
