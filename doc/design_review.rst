@@ -359,3 +359,10 @@ Faults found after the third review
      - PRE switches a matched output stage and its sink together; tail
        unchanged.
      - first_wake bench, rows first_wake_wakeup, first_wake_ready.
+   * - 33
+     - ff, 85 C, wcs passives: VG 40 mV high; footer loop 38.5 deg at
+       1.08 V, power-down 2.05 uA.
+     - serious
+     - 3 kohm Miller zero resistor; sink diode of 0.25u units.
+     - crossings rows footer_stability, powerdown_current (make
+       crossings).
