@@ -65,8 +65,8 @@ XSS2 FSS2 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.7p ad=0.7p ps=4.7u pd=
 * Miller compensation with 1.2 pF of footer gates
 * The loop gain rises about fivefold where VG sits high against the pair's VGS (ff with wcs
 * passives), since the replica footer then runs at a small overdrive. About 3 kohm in series
-* puts the zero near the output pole, so that the margin holds at that 50 MHz crossover, while
-* the capacitor, and with it the 9 MHz crossover at ff_hot and the wake-up, stays as it was.
+* puts the zero near the output pole, so that the margin holds at that 50 MHz crossover; 1 pF
+* keeps 9 MHz at ff_hot, where a larger capacitor would slow the loop's settling at wake.
 XRZF FAX FAZ VSS rppd w=2u l=22.8u b=0
 XCCF FAZ VFG cap_cmim w=26u l=26u
 

@@ -210,7 +210,7 @@ set vg_overshoot_high_pct = $&vg_overshoot_high_pct
 
 * ramp the supply from 0 V with every node at 0 V and PRE low
 * With PRE low the running output alone charges the 100 nF capacitors through the keepers, which
-* takes about 25 ms at ss_hot, so the record is 40 ms.
+* takes about 21 ms at ss_hot, so the record is 40 ms.
 echo step 4 of 5: start-up from a supply ramp
 alterparam pre_start = 0
 alterparam pre_level = 0
