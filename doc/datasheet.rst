@@ -269,10 +269,13 @@ The comparator decides on each clock whether VDET - VREFD exceeds VTH. VREFD
 comes from a matched reference diode without signal, so the threshold does not
 carry the diode's temperature drift. VTH therefore sets the output level above
 which the check passes. With VTH at 6 mV the check passes at the nominal
-output and fails with the baseband off (the two detector check rows of the
-results). The detector plot shows the model's flip level at each corner, and
-the design notes (Detector threshold) give its margin to a mixer at the
-specification's least gain. The check is verified only with VTH at 6 mV.
+output, and a part without mismatch fails with the baseband off (the two
+detector check rows of the results). Mismatch of the detector diodes and the
+comparator gives the check an input offset. A part whose offset exceeds VTH
+passes with the baseband off. The detector plot shows the model's flip level at
+each corner, and the design notes (Detector threshold) give its margin to a
+mixer at the specification's least gain. The whole check has been simulated
+only with VTH at 6 mV, on parts without mismatch.
 
 Test mode
 ~~~~~~~~~

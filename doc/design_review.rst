@@ -366,3 +366,9 @@ Faults found after the third review
      - 3 kohm Miller zero resistor; sink diode of 0.25u units.
      - crossings rows footer_stability, powerdown_current (make
        crossings).
+   * - 34
+     - Datasheet: the check fails with the baseband off. A part whose
+       detector-diode and comparator offset exceeds VTH passes.
+     - minor
+     - Datasheet and design notes narrowed to parts without mismatch.
+     - None; documents only.
