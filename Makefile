@@ -101,10 +101,15 @@ ctrl-test:
 # Both configurations run at once: the core's three runs and its fault leave most cores idle,
 # which the whole circuit's decks fill. The core's report is printed after the whole circuit's,
 # and either failing fails the target.
+# signoff gives each planted fault of the whole circuit its -j divided by the number of faults.
+# At one and a half times the cores (12 on 8 cores) each of the three faults gets four jobs, and
+# the two whose rows run at the four corners run the four at once; at the default of one job
+# per core they got two each and ran in two rounds on mostly idle cores.
+SIGNOFF_JOBS := $(shell echo $$(( $$(nproc) * 3 / 2 )))
 signoff: ctrl layout
 	@mkdir -p build
 	signoff run $(CORE_CONFIG) > build/signoff-core.txt 2>&1 & core=$$!; \
-	signoff run $(CONFIG); whole=$$?; \
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG); whole=$$?; \
 	wait $$core; core_status=$$?; \
 	echo "== signoff run $(CORE_CONFIG)"; cat build/signoff-core.txt; \
 	[ $$whole -eq 0 ] && [ $$core_status -eq 0 ]
