@@ -14,8 +14,8 @@ Melora first wake after a reset, whole circuit with its controller
 * trapezoidal integration, as in the system deck
 .option method=trap
 * 3000 Newton iterations for each operating-point step: at 100, the default, the run's operating
-* point failed gmin and source stepping at ss_cold and ss_hot and took sleep_state's 500 us
-* pseudo-transient, which took 40 percent of the run's CPU time there
+* point failed gmin and source stepping at ss_cold and ss_hot and fell back to sleep_state's
+* 500 us pseudo-transient, 40 percent of the run's CPU time there
 .option itl1=3000
 
 VDD VDD 0 {vdd}
